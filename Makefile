@@ -5,11 +5,23 @@ CONFIG := signoff/posnull.toml
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all netlists rnet sim signoff test checks clean
+.PHONY: all setup netlists sim signoff test checks clean
 
 all: netlists
 
-netlists: $(NETLISTS) cells/rnet.spice
+# packages from Debian and PyPI; the EDA tools (ngspice, xschem, signoff) come with the machine
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
+	if ! command -v patch >/dev/null || ! command -v rsync >/dev/null; then \
+		apt-get update -qq && apt-get install -y -qq patch rsync; fi
+	python3 -m pip install -q -r requirements.txt
+	touch $@
+
+netlists: build/setup.stamp $(NETLISTS) cells/rnet.spice
 
 build/netlist/%.spice: cells/%.sch cells/%.sym cells/netlist.sh
 	@mkdir -p build/netlist
@@ -22,10 +34,13 @@ cells/rnet.spice: cells/rnet.py
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# every configuration in signoff/, then the open items
 signoff: netlists
-	signoff run $(CONFIG)
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status
 
-test:
+test: build/setup.stamp
 	python3 -m pytest -q tests
 
 # one-off checks of the kit's models, results in build/checks

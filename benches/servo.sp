@@ -33,7 +33,7 @@ xamp vdd 0 inp ref out ibias g10 g50 sen vcmp vsteer posnull_open
 
 * loop closed at DC through the inductor, opened above a few hertz
 lbreak vcmp vsteer 1e9
-cinject vsteer inject 1
+cinject vsteer inject 1u
 vinject inject 0 dc 0 ac 1
 
 .control
