@@ -10,9 +10,9 @@ REVIEW_FROZEN := bias ibuf tz obuf gsw
 REVIEW_KEPT := cmp integ
 REVIEW_NETLISTS := $(foreach cell,$(REVIEW_FROZEN) $(REVIEW_KEPT) rnet,build/review/netlist/$(cell).spice)
 
-.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8
+.PHONY: review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-s1
 
-review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8
+review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-r8 review-s1
 
 # servo range with the loop broken at VC
 review-r1:
@@ -81,5 +81,11 @@ review-r8:
 	$(REVIEW_SIM) start R8
 	$(REVIEW_SIM) run R8 r8 "power idd" sf_hot,fs_cold
 	$(REVIEW_SIM) done R8
+
+# power-up at gain 100 with the raw offset clipping the output, no clip hold
+review-s1:
+	$(REVIEW_SIM) start S1
+	$(REVIEW_SIM) run S1 s1 powerup100 tt,sf_hot,fs_cold
+	$(REVIEW_SIM) done S1
 
 .DEFAULT_GOAL := $(REVIEW_DEFAULT_GOAL)

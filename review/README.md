@@ -11,7 +11,7 @@ Every figure below comes from the schematic netlists in `build/netlist/` (with t
 
 ## How the runs are built
 
-All runs go through `signoff sim` with `review/review.toml`. That configuration includes `signoff/posnull.limits.toml`, so it has the same five corners, and signoff sim accepts it. It lists only the benches used here. Each run writes its own folder, `build/signoff/review.<run>/`, so it never touches the posnull runs, and `make -j3 review` is safe. Every run uses one ngspice thread (`-j 1`) and signoff's fixed seeds.
+All runs go through `signoff sim` with `review/review.toml`. That configuration includes `signoff/posnull.limits.toml`, so it has the same five corners, and signoff sim accepts it. It lists only the benches used here. Each run writes its own folder, `build/signoff/review.<run>/`, so it never touches the posnull runs, and `make -j3 review` is safe. Every run uses one ngspice thread (`-j 1`) and signoff's fixed seeds, and the same simulator options as the sign-off (`rshunt=1e12` among them).
 
 For R3, make writes copies of the netlists into `build/review/netlist/`. `review/freeze_mismatch.py` adds `mm_ok=0` to every MOS and resistor in bias, ibuf, tz, obuf, gsw and rnet, and cmp and integ are copied unchanged. The run points the configuration at those copies with `-D netlists=... -D rnet=...`, and `sim.sh mismatch` then checks that every sample netlist carries the frozen copies (and that the all-device run does not). The capacitors keep their mismatch, which cannot move a DC offset.
 
@@ -25,6 +25,7 @@ The new decks are described below.
 | `obuf_ac.sp` | The same output stage at the Z that puts OUT on REF (found by a DC sweep), then AC from Z to OUT. |
 | `overrange.sp` | Gains 10 and 100 side by side. Power-up as in the settle bench, INP at REF + 0.2 V (gain 10) or REF + 30 mV (gain 100) from 30 us to 40 us, then back to REF, run to 100 us. |
 | `idd.sp` | The amplifier at its operating point, gain 10, loop closed. |
+| `powerup100.sp` | The settle bench at gain 100, printing the absolute offset as well. There is no clip hold, so this shows the start-up that a hold must not break. |
 
 In `obuf_sweep.sp` and `obuf_ac.sp`, INN is left to the network. In the amplifier INN follows REF + (OUT - REF)/10 at gain 10, so the open string draws exactly the same current from OUT.
 
@@ -45,6 +46,7 @@ Recovery in R7 is counted from the moment INP returns to REF (40 us) until the i
 | R5 obuf headroom | `review-r5`, `obuf_sweep.sp` | least Vds - Vdsat of each obuf MOS over OUT = REF -/+ 0.3 V | ss_cold: MP5S 207, MP5 1852, MN6 1894, MN6S 140, MN7 1059, MP8 1058 mV<br>sf_hot: MP5S 243, MP5 1738, MN6 1669, MN6S 285, MN7 1021, MP8 1024 mV |
 | R6 gain switches | `review-r6`, `obuf_ac.sp`, `benches/gain.sp` | output pole, stage gain, err_pct, err50_pct | ss_cold: output pole 192 MHz, stage gain 0.953, err_pct +0.34%, err50_pct -0.38% |
 | R7 overload | `review-r7`, `overrange.sp` | recovery_us at gains 10 and 100, without a hold | tt: gain 10 3.8 us (error peak 95.5 mV, VC - VM wound from -63 to +50 mV), gain 100 2.8 us (peak 10.7 mV)<br>ss_cold: gain 10 4.1 us (peak 74.3 mV), gain 100 2.7 us (peak 8.3 mV) |
+| S1 power-up at gain 100 | `review-s1`, `powerup100.sp` | offset at 20 us and its final value, both absolute, with the raw offset clipping the output at first | tt: -0.048 mV at 20 us, within 0.15 mV of it at 10 us<br>sf_hot: -0.122 mV at 20 us, 5.6 mV at 10 us<br>fs_cold: -0.062 mV at 20 us |
 | R8 supply current | `review-r8`, `benches/power.sp`, `idd.sp` | idd_ma from the transient, idd_op_ma at the operating point, split | sf_hot: 0.988 mA (2.96 mW) from both, split 0.65, fold 126 uA<br>fs_cold: 0.850 mA (3.06 mW) from both, split 0.13, fold 26 uA |
 
 The run times on one core were 3 s (R1), 12 s (R2), 46 s (R3), 8 s (R4), 3 s (R5), 6 s (R6), 19 s (R7) and 6 s (R8).
