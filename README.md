@@ -74,7 +74,11 @@ make test       # the project's own tests (pytest)
 
 Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise), and `make review` runs the design-review decks in review/.
+CI (`.ci/run`) runs `make setup`, `make signoff` and `make test` in a fresh clone. The whole run took 36 s on an 8-core machine, most of it the 150 offset samples.
+
+While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise), and `make review` runs the design-review decks in review/ (about 2 minutes, results in review/results/, summary in review/README.md and doc/design_review.rst).
+
+The model checks gave, at tt on the schematic (`make checks`): drain junction capacitance of 3.0 fF for M1 (ad = 3.8 um2) and 8.8 fF for M2 (ad = 11 um2), so the kit computes the junction areas, and 4.09 nV/rtHz from one 1 kohm rppd unit, 1.003 times 4kTR, so rppd makes thermal noise.
 
 ## Files
 
