@@ -9,7 +9,7 @@ T {Ports} -560 -260 0 0 0.3 0.3 {}
 T {Input pair} -60 -260 0 0 0.3 0.3 {}
 T {Load} 740 -260 0 0 0.3 0.3 {}
 T {tail, 1/50 of the PB reference, about 0.4 uA} 150 -140 0 0 0.2 0.2 {}
-T {400 um2 for 0.25 mV sigma; weak inversion at
+T {400 um2 for matching; weak inversion at
 0.2 uA} 150 60 0 0 0.2 0.2 {}
 T {matched to MPA} 150 260 0 0 0.2 0.2 {}
 T {long load, gm/Id well under 0.3 of the

@@ -10,7 +10,7 @@ T {PMOS mirror} -60 -260 0 0 0.3 0.3 {}
 T {NMOS mirror} 740 -260 0 0 0.3 0.3 {}
 T {Compensation} 1540 -260 0 0 0.3 0.3 {}
 T {single diode for headroom; 240 um2 for
-matching, 0.5% sigma at 105 uA} 150 -140 0 0 0.2 0.2 {}
+matching} 150 -140 0 0 0.2 0.2 {}
 T {mirror output, matched to MPD} 150 60 0 0 0.2 0.2 {}
 T {output cascode, short for speed} 150 260 0 0 0.2 0.2 {}
 T {single diode for headroom; 180 um2 for
