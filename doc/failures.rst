@@ -42,3 +42,8 @@ Servo loop gain read through a 1 F injection capacitor
 ------------------------------------------------------
 
 The stand-in test of the servo bench, an ideal integrator with a known 51.8 degree phase margin, read 59.6 kHz and -360 degrees. The 1 F injection capacitor made the small-signal matrix too ill-conditioned above a few kilohertz. The capacitor is now 1 uF, still far below the integrator node's impedance at 10 Hz, and the stand-in reads its known answer. The transistor-level figures did not move.
+
+Operating point dependent on instance order
+-------------------------------------------
+
+While the sheets were drawn, a netlist with the same devices in another order failed to find the fs_cold operating point of the ac bench (every node NaN), and the reference order converged. The sheets keep the instances in the order of the simulated netlist. With the present sizes and options, every cell's devices in reverse order still converge at fs_cold and tt, with or without the 1 Tohm shunt, and give the same bandwidth to four digits, so the cause was not found. A failed operating point voids the run in the sign-off, so it cannot pass unseen.
