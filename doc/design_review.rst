@@ -31,7 +31,7 @@ The plan was reviewed before the first cut, and each fault found has its fix in 
      - Z mirrors of 200 um2 put their poles near 62 to 92 MHz and 2 dB of peaking at ff_hot; the NMOS diode at 1.18 V at ss_cold.
      - serious
      - Single diodes, cascoded outputs with bias from replica diodes, compensation at Z raised to 0.34 pF so that peaking stays under 1 dB. The mirrors were kept at 240 um2 (PMOS) and 180 um2 (NMOS) for offset rather than cut to 100 um2.
-     - ``review-r4`` (tz_ac.sp). ff_hot: PMOS mirror pole 54.3 MHz, NMOS 86.5 MHz, below the plan's 150 MHz (open, see below). peak_g10_db is 0.48 dB at ff_hot and 0.00 dB at fs_cold. The NMOS diode sits at 0.97 V at ss_cold.
+     - ``review-r4`` (tz_ac.sp). ff_hot: PMOS mirror pole 54.3 MHz, NMOS 86.5 MHz, below the plan's 150 MHz (open, see below). peak_g10_db is 0.48 dB at ff_hot and 0.00 dB at fs_cold. At ss_cold the NMOS diode sits at 1.00 V and the PMOS diode 1.09 V below VDD (diodes.sp in the same target).
    * - R5
      - obuf followers with bulks on the rails run out of headroom at ss_cold and 3.0 V, and the stage gain falls to 0.62.
      - serious
@@ -58,7 +58,7 @@ Open against the plan
 
 Two budgets of the plan are not met, although no row of the specification fails because of them. Both are on the pending list.
 
-* Rinv is 610 to 670 ohm at the servo null (R1), against 450 ohm. M1 and M2 carry 90 to 115 uA at gm/Id near 8. A trial in a scratch copy with M1 and M2 at 34 and 85 um, M3 and M4 at 340 and 100 um and 1.0 kohm levers gave 375 to 500 ohm, with the servo null moved towards the middle of its range. It is not in the design.
+* Rinv is 540 to 716 ohm over the five corners at the operating point (``review-r4``, diodes.sp; 716 ohm at ff_hot), against 450 ohm. M1 and M2 carry 87 to 114 uA at gm/Id near 8. A trial of signoff sim runs (offset, ac and the review decks) on a scratch copy of the schematic netlists, with M1 and M2 at 34 and 85 um, M3 and M4 at 340 and 100 um and 1.0 kohm levers gave 375 to 500 ohm, with the servo null moved towards the middle of its range. It is not in the design.
 * The Z mirror poles are 54 and 87 MHz at ff_hot (R4), against 150 MHz. The same trial with 100 um2 mirrors reached 154 and 194 MHz, but the offset row then came to 3.9 mV at ss_cold, against 4 mV. The schematic keeps the larger mirrors and pays with Cz, so gain-10 bandwidth is 31 MHz at ss_cold.
 
 Cases from the second review

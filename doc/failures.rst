@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing posnull on the schematic, with its cause and the fix that is now in the design.
+Each entry is a failure met while designing posnull on the schematic, with its cause and the fix that is now in the design. The figures come from ngspice or signoff sim runs of the named bench on the schematic netlists as they stood at the time, not on the committed design, whose figures are in the README.
 
 Bias node shorted to a follower source
 --------------------------------------

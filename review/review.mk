@@ -55,6 +55,7 @@ review-r4:
 	$(REVIEW_SIM) start R4
 	$(REVIEW_SIM) run R4 r4.tz tz_ac ff_hot
 	$(REVIEW_SIM) run R4 r4.ac ac ff_hot,fs_cold
+	$(REVIEW_SIM) run R4 r4.diodes diodes tt,ss_cold,ff_hot,sf_hot,fs_cold
 	$(REVIEW_SIM) done R4
 
 # obuf saturation margins over the output swing

@@ -37,7 +37,7 @@ The figures come from the sign-off run of CI (`make signoff`, which is `signoff 
 
 Every row that is not met, and every part of the specification that is not built yet, stands in [signoff/pending](signoff/pending), which CI prints.
 
-The same netlist runs with the servo on and off side by side in the func bench. The uncompensated amplifier shows the raw buffer offset, which at fs_cold drives the output into the rail at gain 10.
+The same netlist runs with the servo on and off side by side in the func bench (same CI sign-off run, schematic). The uncompensated amplifier shows the raw buffer offset, which at fs_cold drives the output into the rail at gain 10.
 
 | corner | gain, servo on | offset, servo on | gain, servo off | offset, servo off |
 |---|---|---|---|---|

@@ -25,6 +25,7 @@ The new decks are described below.
 | `obuf_ac.sp` | The same output stage at the Z that puts OUT on REF (found by a DC sweep), then AC from Z to OUT. |
 | `overrange.sp` | Gains 10 and 100 side by side. Power-up as in the settle bench, INP at REF + 0.2 V (gain 10) or REF + 30 mV (gain 100) from 30 us to 40 us, then back to REF, run to 100 us. |
 | `idd.sp` | The amplifier at its operating point, gain 10, loop closed. |
+| `diodes.sp` | The same operating point, printing the M1 and M2 currents, Rinv from their gm, and the voltages of the two mirror diodes. |
 | `powerup100.sp` | The settle bench at gain 100, printing the absolute offset as well. There is no clip hold, so this shows the start-up that a hold must not break. |
 
 In `obuf_sweep.sp` and `obuf_ac.sp`, INN is left to the network. In the amplifier INN follows REF + (OUT - REF)/10 at gain 10, so the open string draws exactly the same current from OUT.
@@ -42,7 +43,7 @@ Recovery in R7 is counted from the moment INP returns to REF (40 us) until the i
 | R1 servo range | `review-r1`, `range.sp` | INN - INP at VC - VM = -0.6, 0 and +0.6 V, the VC - VM that nulls it, steering split (share of the 200 uA tail in MS1, the ICP side), Rinv | sf_hot: raw offset -42.6 mV, range -181.8 to +115.4 mV (297 mV), null at VC - VM = +64.9 mV, inside with 115 mV to spare, split 0.65, Rinv 667 ohm at the null (711 to 841 ohm at the ends)<br>fs_cold: raw offset +118.7 mV, range -47.6 to +209.3 mV (257 mV), null at -194.8 mV, inside with 48 mV to spare, split 0.13, Rinv 609 ohm at the null (527 to 652 ohm at the ends) |
 | R2 settling | `review-r2`, `benches/settle.sp`, `benches/servo.sp` | err_4_mv, err_10_mv, err_mv (at 20 us), fc_khz, pm_deg | sf_hot: 9.90, 2.55 and -0.0003 mV, crossover 93.7 kHz, margin 72.8 deg<br>fs_cold: 108.8, -0.67 and -0.0001 mV, crossover 127.6 kHz, margin 71.2 deg |
 | R3 offset terms | `review-r3`, `benches/offset.sp`, 30 samples | sigma of vos_mv with mismatch in cmp and integ only, then in every device | tt, cmp and integ only: sigma 0.45 mV, mean -0.01 mV, mean -/+ 3 sigma -1.36 to +1.33 mV<br>tt, every device: sigma 0.65 mV, mean -0.10 mV, mean -/+ 3 sigma -2.06 to +1.85 mV |
-| R4 Z mirrors | `review-r4`, `tz_ac.sp`, `benches/ac.sp` | both mirror poles, peak_g10_db | ff_hot: PMOS mirror 54.3 MHz, NMOS mirror 86.5 MHz (at 88.5 uA per side), peak_g10_db 0.48 dB<br>fs_cold: peak_g10_db 0.00 dB |
+| R4 Z mirrors | `review-r4`, `tz_ac.sp`, `benches/ac.sp` | both mirror poles, peak_g10_db | ff_hot: PMOS mirror 54.3 MHz, NMOS mirror 86.5 MHz (at 88.5 uA per side), peak_g10_db 0.48 dB<br>fs_cold: peak_g10_db 0.00 dB<br>diodes.sp, five corners: NMOS diode 0.82 (ff_hot) to 1.00 V (ss_cold), PMOS diode 0.87 to 1.09 V below VDD, Rinv 540 (ss_cold) to 716 ohm (ff_hot) |
 | R5 obuf headroom | `review-r5`, `obuf_sweep.sp` | least Vds - Vdsat of each obuf MOS over OUT = REF -/+ 0.3 V | ss_cold: MP5S 207, MP5 1852, MN6 1894, MN6S 140, MN7 1059, MP8 1058 mV<br>sf_hot: MP5S 243, MP5 1738, MN6 1669, MN6S 285, MN7 1021, MP8 1024 mV |
 | R6 gain switches | `review-r6`, `obuf_ac.sp`, `benches/gain.sp` | output pole, stage gain, err_pct, err50_pct | ss_cold: output pole 192 MHz, stage gain 0.953, err_pct +0.34%, err50_pct -0.38% |
 | R7 overload | `review-r7`, `overrange.sp` | recovery_us at gains 10 and 100, without a hold | tt: gain 10 3.8 us (error peak 95.5 mV, VC - VM wound from -63 to +50 mV), gain 100 2.8 us (peak 10.7 mV)<br>ss_cold: gain 10 4.1 us (peak 74.3 mV), gain 100 2.7 us (peak 8.3 mV) |
