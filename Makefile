@@ -53,3 +53,4 @@ clean:
 	rm -rf build
 
 -include review/review.mk
+-include layout/layout.mk
