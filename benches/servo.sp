@@ -6,13 +6,13 @@ posnull offset-loop gain broken at the integrator, gain 10
 * with the comparison pair output (vcmp) parted from the steering input (vsteer)
 .subckt posnull_open VDD VSS INP REF OUT IBIAS G10 G50 SEN VCMP VSTEER
 xbias VDD VSS IBIAS PB PCAS NCAS VM bias
-xibuf VDD VSS INP INN DP DN A B PB IBIAS ibuf
-xcmp VDD VSS INP INN VCMP PB cmp
-xinteg VDD VSS VSTEER VM A B SEN IBIAS integ
-* replica integrator loads the pair with the same capacitor; its steering current goes to VDD
-xreplica VDD VSS VCMP VM VDD VDD SEN IBIAS integ
+xibuf VDD VSS INP INN DP DN A B ibuf
+xcmp VDD VSS INP INN VCMP SH SL PB cmp
+xinteg VDD VSS VSTEER VM A B SEN PB IBIAS integ
+* replica integrator loads the pair with the same capacitor; its steering outputs are parked on the rails
+xreplica VDD VSS VCMP VM VDD VSS SEN PB IBIAS integ
 xtz VDD VSS DP DN Z PCAS NCAS tz
-xobuf VDD VSS Z OUT PB IBIAS obuf
+xobuf VDD VSS Z OUT SH SL PB IBIAS obuf
 xrnet REF INN T9 T49 OUT VSS rnet
 xg10 T9 OUT G10 VDD VSS gsw
 xg50 T49 OUT G50 VDD VSS gsw

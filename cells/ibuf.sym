@@ -7,19 +7,19 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -100 {}
-L 4 0 -120 0 -100 {}
-B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
-T {VDD} -10 -98 0 0 0.2 0.2 {}
-L 4 0 120 0 100 {}
-B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
-T {VSS} -10 86 0 0 0.2 0.2 {}
-L 4 -100 -40 -80 -40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=INP dir=in}
-T {INP} -75 -46 0 0 0.2 0.2 {}
+L 4 -80 -120 80 -120 {}
+L 4 80 -120 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -120 {}
+L 4 0 -140 0 -120 {}
+B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
+T {VDD} -10 -118 0 0 0.2 0.2 {}
+L 4 0 140 0 120 {}
+B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
+T {VSS} -10 106 0 0 0.2 0.2 {}
+L 4 -100 -80 -80 -80 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=INP dir=in}
+T {INP} -75 -86 0 0 0.2 0.2 {}
 L 4 80 -80 100 -80 {}
 B 5 97.5 -82.5 102.5 -77.5 {name=INN dir=inout}
 T {INN} 75 -86 0 1 0.2 0.2 {}
@@ -35,11 +35,5 @@ T {ICP} 75 34 0 1 0.2 0.2 {}
 L 4 80 80 100 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=ICN dir=inout}
 T {ICN} 75 74 0 1 0.2 0.2 {}
-L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=PB dir=in}
-T {PB} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=NB dir=in}
-T {NB} -75 34 0 0 0.2 0.2 {}
-T {@symname} -80 -134 0 0 0.25 0.25 {}
-T {@name} 50 -134 0 0 0.25 0.25 {}
+T {@symname} -80 -154 0 0 0.25 0.25 {}
+T {@name} 50 -154 0 0 0.25 0.25 {}

@@ -4,13 +4,13 @@ posnull supply current at the operating point, gain 10, offset loop closed
 * with ammeters in the steering lines so that the fold current is read at integ's ports
 .subckt posnull_idd VDD VSS INP REF OUT IBIAS G10 G50 SEN VC VM
 xbias VDD VSS IBIAS PB PCAS NCAS VM bias
-xibuf VDD VSS INP INN DP DN A B PB IBIAS ibuf
-xcmp VDD VSS INP INN VC PB cmp
-xinteg VDD VSS VC VM AI BI SEN IBIAS integ
+xibuf VDD VSS INP INN DP DN A B ibuf
+xcmp VDD VSS INP INN VC SH SL PB cmp
+xinteg VDD VSS VC VM AI BI SEN PB IBIAS integ
 vfold AI A 0
 vsink B BI 0
 xtz VDD VSS DP DN Z PCAS NCAS tz
-xobuf VDD VSS Z OUT PB IBIAS obuf
+xobuf VDD VSS Z OUT SH SL PB IBIAS obuf
 xrnet REF INN T9 T49 OUT VSS rnet
 xg10 T9 OUT G10 VDD VSS gsw
 xg50 T49 OUT G50 VDD VSS gsw

@@ -7,7 +7,7 @@ xbias vdd 0 ibias pb pcas ncas vm bias
 
 vzmid zmid 0 {vdd/2}
 vz z zmid dc 0 ac 1
-xobuf vdd 0 z out pb ibias obuf
+xobuf vdd 0 z out sh sl pb ibias obuf
 
 * load as at gain 10, INN left to the network as in obuf_sweep.sp
 vref ref_src 0 {vdd/2}

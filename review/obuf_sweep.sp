@@ -8,7 +8,7 @@ xbias vdd 0 ibias pb pcas ncas vm bias
 * Z swept around vdd/2 by vz
 vzmid zmid 0 {vdd/2}
 vz z zmid 0
-xobuf vdd 0 z out pb ibias obuf
+xobuf vdd 0 z out sh sl pb ibias obuf
 
 * load as at gain 10. INN is left to the network: in the amplifier it follows
 * REF + (OUT - REF)/10, which draws the same current from OUT as the open string.

@@ -4,11 +4,11 @@ posnull servo correction range, loop broken at VC and VC - VM swept, gain 10
 * with the steering input VC driven from outside and the comparison pair left on its own output
 .subckt posnull_range VDD VSS INP INN REF OUT IBIAS G10 G50 SEN VC VM
 xbias VDD VSS IBIAS PB PCAS NCAS VM bias
-xibuf VDD VSS INP INN DP DN A B PB IBIAS ibuf
-xcmp VDD VSS INP INN VCMP PB cmp
-xinteg VDD VSS VC VM A B SEN IBIAS integ
+xibuf VDD VSS INP INN DP DN A B ibuf
+xcmp VDD VSS INP INN VCMP SH SL PB cmp
+xinteg VDD VSS VC VM A B SEN PB IBIAS integ
 xtz VDD VSS DP DN Z PCAS NCAS tz
-xobuf VDD VSS Z OUT PB IBIAS obuf
+xobuf VDD VSS Z OUT SH SL PB IBIAS obuf
 xrnet REF INN T9 T49 OUT VSS rnet
 xg10 T9 OUT G10 VDD VSS gsw
 xg50 T49 OUT G50 VDD VSS gsw

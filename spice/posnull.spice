@@ -1,9 +1,9 @@
 * posnull top level
 .subckt posnull VDD VSS INP REF OUT IBIAS G10 G50 SEN
 xbias VDD VSS IBIAS PB PCAS NCAS VM bias
-xcore VDD VSS INP INN DP DN VM SEN PB IBIAS core
+xcore VDD VSS INP INN DP DN VM SEN SH SL PB IBIAS core
 xtz VDD VSS DP DN Z PCAS NCAS tz
-xobuf VDD VSS Z OUT PB IBIAS obuf
+xobuf VDD VSS Z OUT SH SL PB IBIAS obuf
 
 * feedback network and gain switches
 xrnet REF INN T9 T49 OUT VSS rnet

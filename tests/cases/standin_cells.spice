@@ -7,19 +7,19 @@
 vvm VM VSS 1.2
 .ends bias
 
-.subckt cmp VDD VSS INP INN EP PB
+.subckt cmp VDD VSS INP INN EP SH SL PB
 gpair VM_REF EP INP INN {servo_gm}
 vref VM_REF VSS 1.2
 rout EP VM_REF 1g
 .ends cmp
 
-.subckt integ VDD VSS VC VM ICP ICN SEN NB
+.subckt integ VDD VSS VC VM ICP ICN SEN PB NB
 cint VC VM {servo_c}
 gsteer VSS ICP VC VM 1m
 .ends integ
 
 * INN follows INP plus 40 mV less the steering, through one pole at gm/(2 pi C)
-.subckt ibuf VDD VSS INP INN DP DN ICP ICN PB NB
+.subckt ibuf VDD VSS INP INN DP DN ICP ICN
 rsteer ICP one 1k
 vone one VSS 1
 bpre pre VSS v = v(INP) - 0.04 + v(ICP) - 1
@@ -32,7 +32,7 @@ einn INN VSS slow VSS 1
 rz Z VSS 1k
 .ends tz
 
-.subckt obuf VDD VSS Z OUT PB NB
+.subckt obuf VDD VSS Z OUT SH SL PB NB
 eout OUT VSS Z VSS 1
 .ends obuf
 
