@@ -19,11 +19,8 @@ xamp vdd 0 inp ref out ibias g10 g50 sen posnull
 set num_threads=1
 op
 let vos_mv = 1000*((v(out)-v(ref))/10 - (v(inp)-v(ref)))
-* steering input and the level-shifter IR drops give the split
-let steer_mv = 1000*(v(xamp.xcore.vc) - v(xamp.vm))
-let drop_a_mv = 1000*(v(xamp.xcore.a) - v(xamp.xcore.xibuf.sa))
-let drop_b_mv = 1000*(v(xamp.xcore.xibuf.sb) - v(xamp.xcore.b))
-let split = drop_a_mv/(drop_a_mv + drop_b_mv)
-print vos_mv steer_mv drop_a_mv drop_b_mv split
+* correction held on the integrator
+let steer_mv = 1000*(v(xamp.vc) - v(xamp.vm))
+print vos_mv steer_mv
 .endc
 .end

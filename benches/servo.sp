@@ -2,15 +2,13 @@ posnull offset-loop gain broken at the integrator, gain 10
 .include spice/core.spice
 .include spice/posnull.spice
 
-* the amplifier built from its cells as in spice/posnull.spice and spice/core.spice,
-* with the comparison pair output (vcmp) parted from the steering input (vsteer)
+* The amplifier as in spice/posnull.spice, with the comparison pair's output (EP on vcmp)
+* parted from the integrating node (VC on vsteer). A second integrator loads vcmp as the real one
+* loads the pair; its steering outputs are parked on the rails.
 .subckt posnull_open VDD VSS INP REF OUT IBIAS G10 G50 SEN VCMP VSTEER
 xbias VDD VSS IBIAS PB PCAS NCAS VM bias
-xibuf VDD VSS INP INN DP DN A B ibuf
-xcmp VDD VSS INP INN VCMP SH SL PB cmp
-xinteg VDD VSS VSTEER VM A B SEN PB IBIAS integ
-* replica integrator loads the pair with the same capacitor; its steering outputs are parked on the rails
-xreplica VDD VSS VCMP VM VDD VSS SEN PB IBIAS integ
+xcore VDD VSS INP INN DP DN VM SEN SH SL PB IBIAS VCMP VSTEER core
+xload VDD VSS VCMP VM VDD VSS SEN PB IBIAS integ
 xtz VDD VSS DP DN Z PCAS NCAS tz
 xobuf VDD VSS Z OUT SH SL PB IBIAS obuf
 xrnet REF INN T9 T49 OUT VSS rnet

@@ -22,6 +22,8 @@ T {replica load} 950 660 0 0 0.2 0.2 {}
 T {takes only the raising part of E2} 950 860 0 0 0.2 0.2 {}
 T {4x MRH, cancels the raising current at EP} 950 1060 0 0 0.2 0.2 {}
 T {enabled while SH is high (high clip)} 950 1260 0 0 0.2 0.2 {}
+T {and SL high: both senses read a clip at the
+high clip at fs_cold, only SH is trusted there} 950 1460 0 0 0.2 0.2 {}
 T {Hold at the low clip} 1540 -260 0 0 0.3 0.3 {}
 T {replica tail, about a quarter of MPT} 1750 -140 0 0 0.2 0.2 {}
 T {replica pair with the inputs crossed} 1750 60 0 0 0.2 0.2 {}
@@ -33,6 +35,8 @@ T {4x MRL} 1750 1060 0 0 0.2 0.2 {}
 T {turns the lowering copy around} 1750 1260 0 0 0.2 0.2 {}
 T {cancels the lowering current at EP} 1750 1460 0 0 0.2 0.2 {}
 T {enabled while SL is low (low clip)} 1750 1660 0 0 0.2 0.2 {}
+T {and SH low: at the high clip the low sense
+finger loses its Vds and SL falls too} 1750 1860 0 0 0.2 0.2 {}
 N 20 -180 20 -150 {lab=VDD}
 N 20 -90 20 -60 {lab=T}
 N 20 20 20 50 {lab=T}
@@ -58,7 +62,9 @@ N 820 910 820 940 {lab=VSS}
 N 820 1020 820 1050 {lab=EP}
 N 820 1110 820 1140 {lab=SRH}
 N 820 1220 820 1250 {lab=SRH}
-N 820 1310 820 1340 {lab=VSS}
+N 820 1310 820 1340 {lab=GH}
+N 820 1420 820 1450 {lab=GH}
+N 820 1510 820 1540 {lab=VSS}
 N 1620 -180 1620 -150 {lab=VDD}
 N 1620 -90 1620 -60 {lab=T3}
 N 1620 20 1620 50 {lab=T3}
@@ -77,8 +83,10 @@ N 1620 1220 1620 1250 {lab=VDD}
 N 1620 1310 1620 1340 {lab=FL}
 N 1620 1420 1620 1450 {lab=SRL}
 N 1620 1510 1620 1540 {lab=EP}
-N 1620 1620 1620 1650 {lab=VDD}
+N 1620 1620 1620 1650 {lab=GL}
 N 1620 1710 1620 1740 {lab=SRL}
+N 1620 1820 1620 1850 {lab=VDD}
+N 1620 1910 1620 1940 {lab=GL}
 C {iopin.sym} -460 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -460 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -460 -120 0 0 {name=p3 lab=INP}
@@ -153,55 +161,65 @@ C {lab_pin.sym} 820 1080 0 1 {name=l50 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1280 0 0 {name=MENH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1220 0 1 {name=l51 lab=SRH}
 C {lab_pin.sym} 780 1280 0 0 {name=l52 lab=SH}
-C {lab_pin.sym} 820 1340 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 820 1340 0 1 {name=l53 lab=GH}
 C {lab_pin.sym} 820 1280 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1480 0 0 {name=MGH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1420 0 1 {name=l55 lab=GH}
+C {lab_pin.sym} 780 1480 0 0 {name=l56 lab=SL}
+C {lab_pin.sym} 820 1540 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 820 1480 0 1 {name=l58 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -120 0 0 {name=MPT3 l=7.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -180 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 1580 -120 0 0 {name=l56 lab=PB}
-C {lab_pin.sym} 1620 -60 0 1 {name=l57 lab=T3}
-C {lab_pin.sym} 1620 -120 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 1620 -180 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 1580 -120 0 0 {name=l60 lab=PB}
+C {lab_pin.sym} 1620 -60 0 1 {name=l61 lab=T3}
+C {lab_pin.sym} 1620 -120 0 1 {name=l62 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 80 0 0 {name=MPA3 l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 20 0 1 {name=l59 lab=T3}
-C {lab_pin.sym} 1580 80 0 0 {name=l60 lab=INN}
-C {lab_pin.sym} 1620 140 0 1 {name=l61 lab=NA3}
-C {lab_pin.sym} 1620 80 0 1 {name=l62 lab=T3}
+C {lab_pin.sym} 1620 20 0 1 {name=l63 lab=T3}
+C {lab_pin.sym} 1580 80 0 0 {name=l64 lab=INN}
+C {lab_pin.sym} 1620 140 0 1 {name=l65 lab=NA3}
+C {lab_pin.sym} 1620 80 0 1 {name=l66 lab=T3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 280 0 0 {name=MPB3 l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 220 0 1 {name=l63 lab=T3}
-C {lab_pin.sym} 1580 280 0 0 {name=l64 lab=INP}
-C {lab_pin.sym} 1620 340 0 1 {name=l65 lab=E3}
-C {lab_pin.sym} 1620 280 0 1 {name=l66 lab=T3}
+C {lab_pin.sym} 1620 220 0 1 {name=l67 lab=T3}
+C {lab_pin.sym} 1580 280 0 0 {name=l68 lab=INP}
+C {lab_pin.sym} 1620 340 0 1 {name=l69 lab=E3}
+C {lab_pin.sym} 1620 280 0 1 {name=l70 lab=T3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=MNA3 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 420 0 1 {name=l67 lab=NA3}
-C {lab_pin.sym} 1580 480 0 0 {name=l68 lab=NA3}
-C {lab_pin.sym} 1620 540 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 1620 480 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1620 420 0 1 {name=l71 lab=NA3}
+C {lab_pin.sym} 1580 480 0 0 {name=l72 lab=NA3}
+C {lab_pin.sym} 1620 540 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 1620 480 0 1 {name=l74 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 680 0 0 {name=MNB3 l=20u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 620 0 1 {name=l71 lab=E3}
-C {lab_pin.sym} 1580 680 0 0 {name=l72 lab=NA3}
-C {lab_pin.sym} 1620 740 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 1620 680 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 1620 620 0 1 {name=l75 lab=E3}
+C {lab_pin.sym} 1580 680 0 0 {name=l76 lab=NA3}
+C {lab_pin.sym} 1620 740 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 1620 680 0 1 {name=l78 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 880 0 0 {name=MRL l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 820 0 1 {name=l75 lab=E3}
-C {lab_pin.sym} 1580 880 0 0 {name=l76 lab=E3}
-C {lab_pin.sym} 1620 940 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} 1620 880 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 1620 820 0 1 {name=l79 lab=E3}
+C {lab_pin.sym} 1580 880 0 0 {name=l80 lab=E3}
+C {lab_pin.sym} 1620 940 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 1620 880 0 1 {name=l82 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1080 0 0 {name=MRLO l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1020 0 1 {name=l79 lab=FL}
-C {lab_pin.sym} 1580 1080 0 0 {name=l80 lab=E3}
-C {lab_pin.sym} 1620 1140 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 1620 1080 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 1620 1020 0 1 {name=l83 lab=FL}
+C {lab_pin.sym} 1580 1080 0 0 {name=l84 lab=E3}
+C {lab_pin.sym} 1620 1140 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 1620 1080 0 1 {name=l86 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1280 0 0 {name=MPRL l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1220 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1580 1280 0 0 {name=l84 lab=FL}
-C {lab_pin.sym} 1620 1340 0 1 {name=l85 lab=FL}
-C {lab_pin.sym} 1620 1280 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 1620 1220 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 1580 1280 0 0 {name=l88 lab=FL}
+C {lab_pin.sym} 1620 1340 0 1 {name=l89 lab=FL}
+C {lab_pin.sym} 1620 1280 0 1 {name=l90 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1480 0 0 {name=MPRLO l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1420 0 1 {name=l87 lab=SRL}
-C {lab_pin.sym} 1580 1480 0 0 {name=l88 lab=FL}
-C {lab_pin.sym} 1620 1540 0 1 {name=l89 lab=EP}
-C {lab_pin.sym} 1620 1480 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 1620 1420 0 1 {name=l91 lab=SRL}
+C {lab_pin.sym} 1580 1480 0 0 {name=l92 lab=FL}
+C {lab_pin.sym} 1620 1540 0 1 {name=l93 lab=EP}
+C {lab_pin.sym} 1620 1480 0 1 {name=l94 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1680 0 0 {name=MENL l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1620 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 1580 1680 0 0 {name=l92 lab=SL}
-C {lab_pin.sym} 1620 1740 0 1 {name=l93 lab=SRL}
-C {lab_pin.sym} 1620 1680 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 1620 1620 0 1 {name=l95 lab=GL}
+C {lab_pin.sym} 1580 1680 0 0 {name=l96 lab=SL}
+C {lab_pin.sym} 1620 1740 0 1 {name=l97 lab=SRL}
+C {lab_pin.sym} 1620 1680 0 1 {name=l98 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1880 0 0 {name=MGL l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1820 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 1580 1880 0 0 {name=l100 lab=SH}
+C {lab_pin.sym} 1620 1940 0 1 {name=l101 lab=GL}
+C {lab_pin.sym} 1620 1880 0 1 {name=l102 lab=VDD}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the first cut, and each fault found has its fix in the schematic. Every serious finding has a run in ``review/`` (``make review-rN``, results in ``review/results/RN.txt``) or a row of the sign-off. All figures below come from the schematic with estimated wire loads; nothing is extracted yet.
+The plan was reviewed before the first cut, and each fault found has its fix in the schematic. Every serious finding has a row in ``review/review.toml`` (``make review``, table in ``review/results/review.md``) or in the sign-off. The figures in the first table come from the first cut's schematic, as recorded when it landed. The review's rows were run again on the present schematic, and those results are given after the table.
 
 .. list-table::
    :header-rows: 1
@@ -53,13 +53,126 @@ The plan was reviewed before the first cut, and each fault found has its fix in 
      - The fold is counted in the power table.
      - ``review-r8``. 0.988 mA (2.96 mW) at sf_hot with split 0.65, 0.850 mA (3.06 mW) at fs_cold with split 0.13. The power row gives 3.07 mW at tt.
 
+The present schematic
+---------------------
+
+``make review`` ran every row of ``review/review.toml`` and ``review/review_r3.toml`` on the present schematic (table in ``review/results/review.md``). It met 24 of 28 rows. The misses are plan budgets that no row of the specification depends on, and the overload recovery of R7:
+
+* R1: Rinv at the servo null is 532 to 542 ohm (fs_cold, sf_hot) against the plan's 450 ohm. The raw offset stays inside the correction range at both skews.
+* R4: the Z mirror poles are 53 MHz (PMOS) and 85 MHz (NMOS) at ff_hot against 150 MHz. Peaking is held to 0.38 dB at ff_hot by the lead resistor at Z.
+* R7: recovery from overload takes 3.3 to 3.6 us (tt, ss_cold) with the one-sided hold, against the 2 us of the project's own row. The causes and the three attempts are in ``doc/failures.rst``.
+
+The rest hold: the servo crosses over at 101 to 160 kHz with 67.6 to 71.6 degrees of margin (R2), the offset sigma at tt is 0.58 mV with every device mismatched and 0.45 mV with cmp and integ alone (R3), the least obuf margin is 145 mV (R5), the output pole is 185 MHz (R6), power is 3.35 to 4.05 mW (R8), and the gain-100 power-up offset is within 0.12 mV at 20 us with the hold in place (S1).
+
+Review of the first cut
+-----------------------
+
+The first cut met every binding row, but only as a servo-corrected DC amplifier. These findings, and the runs that now cover them, are as follows. Figures are from the present schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - F1
+     - In band the gain was 3.6 % low at 1 MHz at tt and 8.6 % low at ss_cold, and an 80 mV step was 2.3 % short 1 us after its edge. Integ's steering outputs loaded nodes A and B through the levers.
+     - serious
+     - Steering pair between diodes, ICP mirrored into A and ICN folded twice and mirrored out of B, both outputs cascoded. Followers MN1, MN4 and MP2 at L = 1 um.
+     - ``band`` bench in the sign-off: err_1m_pct -0.59 to -1.06 % (ss_cold), step_1us_pct -0.50 to -0.85 % (sf_hot), both within the 1.5 % rows at every corner. Headroom table below (``review/headroom.sp``).
+   * - F2
+     - At ss_cold the amplifier worked in band only within 0.1 V of vdd/2. At 1.35 V the steering device sinking ICN was in triode and the bandwidth fell to 0.22 MHz.
+     - serious
+     - B no longer carries the steering pair, only a cascoded mirror output. MP2 widened so that B keeps 0.39 V at vdd/2 - 0.2 V.
+     - ``band`` bench: bw_cm_mhz, the least of the three common-mode levels, is 26.6 MHz (ss_cold) to 45.2 MHz. Row f1_headroom: least Vds - Vdsat 47 mV (MNGO, vdd/2 - 0.2 V, ss_cold).
+   * - F3
+     - Benches read one best-case point and the function gain 4.9 us after the step.
+     - serious
+     - The band bench reads the fast path: gain at 1 MHz, peaking against it, and the step 1 us after its edge.
+     - ``band`` bench, rows band_err_1m, band_step_1us and band_bw_cm.
+   * - F4
+     - The output range was not stated.
+     - serious
+     - The swing bench prints both ends of the range where the incremental gain stays within 1 %, and the README gives them with the input range at each gain.
+     - ``swing`` bench, rows swing_high and swing_low (at least 0.3 V either side). ss_cold: -0.42 to +0.61 V around REF.
+   * - F5
+     - A hand-written runner scraped logs and computed statistics.
+     - serious
+     - The review runs are rows of signoff configurations.
+     - ``make review`` and ``make crossings`` call ``signoff run`` and copy its table.
+   * - F6
+     - Magic extracts no isolated-well junction and signoff's LVS refuses an isolbox.
+     - serious
+     - LVS runs on the core's schematic without its isolbox lines, and the simulated netlist gets the wells back as capacitors (``layout/add_wells.py``).
+     - ``signoff/core.toml``. A 'tool:' row in ``signoff/pending`` says what is left.
+   * - F7
+     - Common-mode peaking of the instrumentation amplifier.
+     - serious
+     - Not built yet. The instrumentation amplifier is on the pending list.
+     - none yet
+   * - F8
+     - Noise work after drawing would redo the core's layout.
+     - minor
+     - The core's noise terms were left as the fast-path repairs set them, and the core was drawn after.
+     - ``noise`` bench: 15.6 to 18.6 nV/rtHz (sf_hot) against the 15 nV/rtHz stretch row. Later noise work stays in tz, obuf and rnet.
+
+Headroom and conductance at ss_cold
+-----------------------------------
+
+Vds - Vdsat (mV) and gds/gm of the devices on nodes A and B, the steering outputs and the mirror diodes, with REF and INP at vdd/2 + cm and the servo closed (``review/headroom.sp`` at ss_cold, 3.0 V, run by ``make review``). On the first cut MS2 sank ICN straight from B with 22 mV at cm = 0 and -164 mV at cm = -0.2 V. It now sits between diodes with about 1.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device (node)
+     - cm -0.2 V
+     - cm 0
+     - cm +0.2 V
+   * - MN1 follower (drain DP)
+     - 454, 0.012
+     - 253, 0.016
+     - 54, 0.044
+   * - MP2 follower (drain DN)
+     - 149, 0.006
+     - 349, 0.002
+     - 551, 0.002
+   * - MPCA cascode into A
+     - 501, 0.005
+     - 299, 0.006
+     - 97, 0.015
+   * - MPFO mirror under MPCA
+     - 90, 0.011
+     - 87, 0.012
+     - 83, 0.013
+   * - MNCB cascode out of B
+     - 79, 0.033
+     - 276, 0.022
+     - 474, 0.021
+   * - MNGO mirror under MNCB
+     - 47, 0.044
+     - 52, 0.041
+     - 56, 0.039
+   * - MT steering tail
+     - 87, 0.022
+     - 88, 0.022
+     - 90, 0.022
+   * - MPD and MND mirror diodes
+     - 849 and 727
+     - 849 and 727
+     - 848 and 726
+
+Node A sits at 2.15, 2.35 and 2.55 V and node B at 0.39, 0.59 and 0.79 V. The least margin is MN1 at vdd/2 + 0.2 V, where DP holds at 1.92 V, and that is where the common-mode bandwidth is lowest (26.6 MHz).
+
 Open against the plan
 ---------------------
 
 Two budgets of the plan are not met, although no row of the specification fails because of them. Both are on the pending list.
 
-* Rinv is 540 to 716 ohm over the five corners at the operating point (``review-r4``, diodes.sp; 716 ohm at ff_hot), against 450 ohm. M1 and M2 carry 87 to 114 uA at gm/Id near 8. A trial of signoff sim runs (offset, ac and the review decks) on a scratch copy of the schematic netlists, with M1 and M2 at 34 and 85 um, M3 and M4 at 340 and 100 um and 1.0 kohm levers gave 375 to 500 ohm, with the servo null moved towards the middle of its range. It is not in the design.
-* The Z mirror poles are 54 and 87 MHz at ff_hot (R4), against 150 MHz. The same trial with 100 um2 mirrors reached 154 and 194 MHz, but the offset row then came to 3.9 mV at ss_cold, against 4 mV. The schematic keeps the larger mirrors and pays with Cz, so gain-10 bandwidth is 31 MHz at ss_cold.
+* Rinv is 532 to 542 ohm at the servo null (R1 rows, sf_hot and fs_cold), against 450 ohm. The followers now carry about 110 uA at L = 1 um for their output conductance, which costs gm.
+* The Z mirror poles are 53 and 85 MHz at ff_hot (R4 rows), against 150 MHz. A trial on the first cut with 100 um2 mirrors reached 154 and 194 MHz, but the offset row then came to 3.9 mV at ss_cold, against 4 mV. The mirrors stay large, and a 7 kohm lead resistor in series with Cz holds the peaking instead.
 
 Cases from the second review
 ----------------------------
@@ -74,5 +187,5 @@ Cases from the second review
      - note
    * - 1
      - A clip hold that diverts all of the comparison pair's current locks the loop at power-up whenever the raw offset clips the output (gain 100 at tt, gain 10 at sf_hot, a SEN restart at gain 100).
-     - not built yet
-     - posnull has no hold yet, so the lock cannot occur. The hold must be one-sided: at the high clip it may only block current that raises INN, at the low clip only current that lowers it. It comes with a power-up run at gain 100 that checks the absolute offset. Without the hold the amplifier powers up at gain 100 with its output clipped at first and settles to -0.05 mV at tt, -0.12 mV at sf_hot and -0.06 mV at fs_cold by 20 us (``review-s1``, powerup100.sp).
+     - built, one-sided
+     - The hold never disconnects the pair from VC. In the blocked direction it takes away a rectified copy of the pair's current from a quarter-size replica, and only while the obuf clip sense says so. At the high clip the low sense loses its headroom at fs_cold and reads a clip too, so each side is enabled only while the other sense reads no clip. Without that gating the amplifier locked at 12 mV at fs_cold and gain 100 (first sign-off run of the hold). With it, the gain-100 power-up offset 20 us after power-up is -0.18 to +0.07 mV at the five corners (row powerup100_offset).

@@ -47,3 +47,43 @@ Operating point dependent on instance order
 -------------------------------------------
 
 While the sheets were drawn, a netlist with the same devices in another order failed to find the fs_cold operating point of the ac bench (every node NaN), and the reference order converged. The sheets keep the instances in the order of the simulated netlist. With the present sizes and options, every cell's devices in reverse order still converge at fs_cold and tt, with or without the 1 Tohm shunt, and give the same bandwidth to four digits, so the cause was not found. A failed operating point voids the run in the sign-off, so it cannot pass unseen.
+
+Steering outputs in triode at the slow corner
+---------------------------------------------
+
+The first cut lost 8.6% of its gain at 1 MHz at ss_cold (band bench, -8.6 % err_1m_pct) and collapsed to 0.15 MHz of bandwidth with REF and INP at vdd/2 - 0.2 V. The headroom table (review/headroom.sp at ss_cold) showed why: MS2 sank ICN straight out of node B with 22 mV of Vds - Vdsat at vdd/2 and -164 mV at vdd/2 - 0.2 V, so its 78 to 917 uS of output conductance loaded B through the 1.6 kohm lever. The steering pair now works between diodes near the rails. Its ICP side is mirrored into A and its ICN side is folded twice and mirrored out of B, and both outputs are cascoded. The cascode biases come from a diode at the cascode's density above an 8.5 kohm rppd, which leaves about 0.17 V across each mirror output. The fixed 30 uA level-shifter sources went, because the steering tail now supplies the standing current too. First attempt on the scratch netlist: err_1m_pct went from -8.6 % to -2.3 % at ss_cold and the common-mode bandwidth to 36 MHz.
+
+Follower output conductance
+---------------------------
+
+With the steering outputs cascoded, the rest of the in-band loss was the followers' own gds/gm (2.7 % for MN1, 1.8 % for MN4, 0.8 % for MP2 at ss_cold). Second attempt: MN1, MN4 and MP2 moved from L = 0.5 um to 1 um at the same or a larger W/L (MN1 80/1, MN4 240/1, MP2 200/1). MP2 grew to 200 um so that its Vsg falls and node B keeps 0.39 V at vdd/2 - 0.2 V. err_1m_pct came to -0.98 % at ss_cold and -0.70 % at tt (scratch netlist).
+
+Peaking after the follower change
+---------------------------------
+
+The larger followers put more capacitance on DP and DN and lowered Rinv, and the gain-10 response then peaked by 2.8 dB at ff_hot (ac bench). Growing Cz alone needed 21 um x 21 um to bring the peaking under 1 dB, and ss_cold then gave 19.3 MHz. A 7 kohm rppd in series with a 16 um x 16 um Cz puts a zero near 60 MHz against the mirror poles: 0.2 dB of peaking at ff_hot with 30 MHz at ss_cold.
+
+Low-clip sense tripped at the high clip
+---------------------------------------
+
+The first clip sense mirrored the current of an eighth finger of MN6 through a small PMOS diode. At the high clip node D rises to about 2.3 V and the diode sat at the same voltage, so the sense finger lost its Vds, its current stopped and the low-clip hold came on at the high clip as well. The sense diodes are now wide (weak inversion, about 0.6 V), which leaves the sense fingers 0.4 V at the opposite clip. The high-clip side had the same fault at the low clip and got the same fix.
+
+Clip hold by switching the pair output
+--------------------------------------
+
+The first hold opened the path from the comparison pair to VC with transmission gates and let the allowed direction through MOS diodes. It held VC - VM to 0.1 mV over a 10 us overload, but three things went wrong. The pair output rose to about 2.3 V while it was disconnected, and its 40 fF dumped 9.5 mV onto VC - VM at release. The diodes needed their full Vgs before they conducted, so a correction in the allowed direction stalled. The operating point failed at sf_hot, fs_cold and ff_hot, because the logic around the loop left VC without a DC path during the solver's stepping. The hold now never disconnects VC (next entry).
+
+Replica hold and its residual
+-----------------------------
+
+The hold that stays cancels the pair's current in the blocked direction with a rectified replica: a second pair on INP and INN (and a third with the inputs crossed) feeds a diode that takes only one sign, and a mirror of that diode, enabled by the clip sense, takes the same current away from VC. A replica at a quarter of the pair's size left 14 to 30 % of the wind-up, because its tail is not an exact quarter. A full-size replica left about 6 mV of VC - VM but put 1 pF more on INP and INN, and the gain-10 peaking at ff_hot rose from 0.3 to 0.78 dB. The quarter-size replica was kept. Even with no wind-up at all, recovery is held back by the comparison pair's own load mirror: after 10 us at full imbalance its 240 um2 diode takes about 1 us to come back, and meanwhile the pair drives VC the wrong way. The overrange_recovery row (at most 2 us) stays open with these three attempts on record.
+
+Power-up lock at fs_cold
+------------------------
+
+The first sign-off run with the replica hold gave a gain-100 power-up offset of 12.05 mV at fs_cold, still there after 60 us (powerup100 bench). The raw offset clipped the output high, and at the high clip node D of obuf rose to 2.82 V while the low-clip sense diode sat at 2.85 V, so the low sense finger lost its Vds and SL read a low clip as well. Both halves of the hold were then on, which is the two-sided hold that the review warned about. Each half is now enabled only while the other sense reads no clip (MGH and MGL in cmp), and the same run gives -0.11 mV at fs_cold.
+
+Circuit fault moved out of the drawn core
+-----------------------------------------
+
+The planted servo-polarity fault swapped the pair's gates in cmp.sch. Once the core is simulated from its layout, a change to that sheet no longer reaches the simulated netlist, so the fault would not be caught. The circuit fault now mislabels the gate of MNO in tz, a sheet that is still simulated as drawn, and the layout has its own fault.

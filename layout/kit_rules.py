@@ -181,12 +181,16 @@ def spacing(metal, dbu, value, width, run, window):
     if wide.is_empty():
         return None, 0
 
+    # A two-layer check of metal against its own wide part misses two wide lines side by side,
+    # so we take the plain space check and keep the pairs that touch a wide line.
     def pairs(distance):
-        return metal.separation_check(wide, round(distance / dbu), False, db.Region.Projection, None,
-                                      round(run / dbu) + 1)
+        found = metal.space_check(round(distance / dbu), False, db.Region.Projection, None,
+                                  round(run / dbu) + 1)
+        return [pair for pair in found.each()
+                if not db.Edges([pair.first, pair.second]).interacting(wide).is_empty()]
 
-    found = [pair.distance() * dbu for pair in pairs(window).each()]
-    return (min(found) if found else math.inf), pairs(value).count()
+    found = [pair.distance() * dbu for pair in pairs(window)]
+    return (min(found) if found else math.inf), len(pairs(value))
 
 
 def check_spacing(layout, regions, rules):

@@ -1,7 +1,7 @@
 * posnull top level
 .subckt posnull VDD VSS INP REF OUT IBIAS G10 G50 SEN
 xbias VDD VSS IBIAS PB PCAS NCAS VM bias
-xcore VDD VSS INP INN DP DN VM SEN SH SL PB IBIAS core
+xcore VDD VSS INP INN DP DN VM SEN SH SL PB IBIAS VC VC core
 xtz VDD VSS DP DN Z PCAS NCAS tz
 xobuf VDD VSS Z OUT SH SL PB IBIAS obuf
 

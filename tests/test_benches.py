@@ -15,12 +15,9 @@ def test_offset_keeps_sign(vos):
     assert close(figures["vos_mv"], vos * 1e3)
 
 
-def test_offset_split():
+def test_offset_steering():
     figures, _ = run("offset", vos=0)
     assert close(figures["steer_mv"], -60)
-    assert close(figures["drop_a_mv"], 130)
-    assert close(figures["drop_b_mv"], 180)
-    assert close(figures["split"], 130 / 310)
 
 
 @pytest.mark.parametrize("error_10, error_50", [(0.01, -0.005), (-0.005, 0.01)])

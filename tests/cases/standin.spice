@@ -43,7 +43,7 @@ bout OUT REF v = v(fsel) > 0.5 ? v(section) : v(section100)
 
 * inner nets that the offset bench reads
 vvm vm VSS 1.2
-xcore vm core_standin
+vvc vc vm -60m
 .ends posnull
 
 .subckt lowpass in out f0=1meg q=0.5
@@ -51,15 +51,3 @@ rseries in mid {sqrt(1/((2*3.14159265*f0)**2*1p)/1p)/q} noisy=0
 lseries mid out {1/((2*3.14159265*f0)**2*1p)}
 cshunt out 0 1p
 .ends lowpass
-
-.subckt core_standin VM
-vvc vc VM -60m
-va a 0 2.13
-vb b 0 0.62
-xibuf ibuf_standin
-.ends core_standin
-
-.subckt ibuf_standin
-vsa sa 0 2.0
-vsb sb 0 0.8
-.ends ibuf_standin

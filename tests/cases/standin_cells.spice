@@ -43,3 +43,9 @@ rnet T9 T49 1k
 .subckt gsw A B G VDD VSS
 rsw A B 1meg
 .ends gsw
+
+.subckt core VDD VSS INP INN DP DN VM SEN SH SL PB NB EP VC
+xibuf VDD VSS INP INN DP DN A B ibuf
+xcmp VDD VSS INP INN EP SH SL PB cmp
+xinteg VDD VSS VC VM A B SEN PB NB integ
+.ends core
