@@ -15,13 +15,13 @@ T {node A wiring, est. 10 fF} 150 260 0 0 0.2 0.2 {}
 T {Level shifter B} 740 -260 0 0 0.3 0.3 {}
 T {iso p-well on source; L=1u halves gds/gm
 against 0.5u, the B-side follower gain} 950 -140 0 0 0.2 0.2 {}
-T {isolated p-well of M4} 950 60 0 0 0.2 0.2 {}
+T {isolated p-well of M4, as drawn} 950 60 0 0 0.2 0.2 {}
 T {1.2 kohm lever, carries the steered ICN} 950 260 0 0 0.2 0.2 {}
 T {node B wiring, est. 10 fF} 950 460 0 0 0.2 0.2 {}
 T {Class-AB input pair} 1540 -260 0 0 0.3 0.3 {}
 T {iso p-well on source; 80u/1u for about 110 uA
 at gds/gm near 2.5%, DP keeps 0.2 V at +0.2 V} 1750 -140 0 0 0.2 0.2 {}
-T {isolated p-well of M1} 1750 60 0 0 0.2 0.2 {}
+T {isolated p-well of M1, as drawn} 1750 60 0 0 0.2 0.2 {}
 T {own n-well on source; wide for a low Vsg,
 so that node B keeps 0.39 V at vdd/2 - 0.2 V} 1750 260 0 0 0.2 0.2 {}
 T {Wiring estimates} 2340 -260 0 0 0.3 0.3 {}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 820 -180 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 -120 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 820 -60 0 1 {name=l11 lab=SB}
 C {lab_pin.sym} 820 -120 0 1 {name=l12 lab=SB}
-C {sg13g2_pr/isolbox.sym} 800 80 0 0 {name=D4 model=isolbox l=20u w=24u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 800 80 0 0 {name=D4 model=isolbox l=37.92u w=16.4u spiceprefix=X}
 C {lab_pin.sym} 800 20 0 0 {name=l13 lab=SB}
 C {lab_pin.sym} 800 80 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 800 140 0 0 {name=l15 lab=VSS}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 1620 -180 0 1 {name=l20 lab=DP}
 C {lab_pin.sym} 1580 -120 0 0 {name=l21 lab=ICP}
 C {lab_pin.sym} 1620 -60 0 1 {name=l22 lab=INN}
 C {lab_pin.sym} 1620 -120 0 1 {name=l23 lab=INN}
-C {sg13g2_pr/isolbox.sym} 1600 80 0 0 {name=D1 model=isolbox l=8u w=24u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1600 80 0 0 {name=D1 model=isolbox l=15.84u w=16.4u spiceprefix=X}
 C {lab_pin.sym} 1600 20 0 0 {name=l24 lab=INN}
 C {lab_pin.sym} 1600 80 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1600 140 0 0 {name=l26 lab=VSS}

@@ -21,13 +21,15 @@ def junction_ff(length, width, reverse=1.65):
     return CJ * area / (1 + reverse / VJ) ** MJ + CJSW * perimeter / (1 + reverse / PHP) ** MJSW
 
 
-def run(tmp_path, extracted="wells_extracted.spice", wells="wells_drawn.txt", schematic="wells_schematic.spice"):
+def run(tmp_path, extracted="wells_extracted.spice", wells="wells_drawn.txt", schematic="wells_schematic.spice",
+        nodes=()):
     def case(name):
         path = Path(name)
         return str(path if path.is_absolute() else CASES / name)
     out, caps = tmp_path / "wells.spice", tmp_path / "wellcaps.spice"
     result = subprocess.run([sys.executable, str(ROOT / "layout" / "add_wells.py"), case(extracted), case(wells),
-                             str(out), "--capacitors", str(caps), "--schematic", case(schematic)],
+                             str(out), "--capacitors", str(caps), "--schematic", case(schematic),
+                             *(["--node", *nodes] if nodes else [])],
                             capture_output=True, text=True, timeout=120)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-0-9.e+]+)$", result.stdout, re.M)}
     return result, figures, out, caps
@@ -50,6 +52,21 @@ def test_inn_capacitance_with_and_without_wells(tmp_path):
     assert figures["inn_extracted_ff"] == pytest.approx(17.5, abs=0.05)
     assert junction_ff(10, 10) == pytest.approx(48.7, abs=0.1)
     assert figures["inn_wells_ff"] - figures["inn_extracted_ff"] == pytest.approx(junction_ff(10, 10), rel=0.03)
+
+
+def test_several_nodes(tmp_path):
+    result, figures, out, caps = run(tmp_path, nodes=["INN", "INP", "xbuf_s"])
+    assert result.returncode == 0, result.stderr
+    assert figures["inn_extracted_ff"] == pytest.approx(17.5, abs=0.05)
+    assert figures["inp_extracted_ff"] == pytest.approx(2.5, abs=0.05)
+    assert figures["inp_wells_ff"] == figures["inp_extracted_ff"]
+    assert figures["xbuf_s_wells_ff"] == pytest.approx(junction_ff(12, 5), rel=0.03)
+
+
+def test_unknown_node_fails(tmp_path):
+    result, figures, out, caps = run(tmp_path, nodes=["INN", "EP"])
+    assert result.returncode != 0 and "EP" in result.stderr
+    assert not figures and not out.exists()
 
 
 def test_capacitors_stand_for_the_junctions(tmp_path):

@@ -7,8 +7,8 @@ posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous of
  INP ---+---------| ibuf  MP3 -> A -> MN1 --+-- INN          MN1 drain DP --> tz PMOS mirror --+
         |         |       MN4 -> B -> MP2 --+                MP2 drain DN --> tz NMOS mirror --+-- Z -- obuf -- OUT
         |         |       ^ ICP into A      ^ ICN out of B                                     |
-        |         | integ  cap VC-VM, SEN reset, steering pair on VC and VM                     |
-        +---------| cmp    PMOS pair on INP and INN, error current into VC                      |
+        |         | integ  cap VC-VM, SEN reset, steering pair folded into A and B, cascoded   |
+        +---------| cmp    PMOS pair on INP and INN into VC, one-sided hold from obuf's SH, SL  |
                   +-----------------------------------------------------------------------------+
  REF -- R1 1k -- INN -- 9k -- T9 -- 40k -- T49 -- 50k -- OUT      gsw (G10): T9 to OUT, gsw (G50): T49 to OUT
  bias: IBIAS reference, PB, NB, PCAS, NCAS and VM for every block
@@ -16,38 +16,71 @@ posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous of
 
 ## Results
 
-The figures come from the sign-off run of CI (`make signoff`, which is `signoff run signoff/posnull.toml`) on the schematic, with estimated wire loads and the kit's junction areas. Nothing is extracted yet because the core is not drawn. Each row is judged at the five locked corners (tt, ss_cold, ff_hot, sf_hot, fs_cold), the offset row with 30 mismatch samples at each. The figure given is the worst over the corners.
+The figures come from the sign-off run of CI (`make signoff`, which runs `signoff run` on signoff/posnull.toml and signoff/core.toml). The core (ibuf, cmp and integ) is drawn, and every row of the amplifier simulates it extracted from its layout, with its two isolated p-wells added back as capacitors. The other blocks (bias, tz, obuf, gsw, rnet) are simulated from their sheets with estimated wire loads. signoff prints such rows as "on the schematic", because it calls a row extracted only when every block is drawn (a 'tool:' line in the pending list). Each row is judged at the five locked corners (tt, ss_cold, ff_hot, sf_hot, fs_cold), the offset row with 30 mismatch samples at each. The figure given is the worst over the corners.
 
-| row | limit | result | worst corner | source | bench |
+| row | limit | result | worst corner | netlist | bench |
 |---|---|---|---|---|---|
-| offset, mean plus and minus 3 sigma | within 4 mV | 2.27 mV | ss_cold | schematic | benches/offset.sp |
-| gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | schematic (extracted not yet) | benches/gain.sp |
-| bw_g10 | at least 20 MHz | 31.0 MHz | ss_cold | schematic (extracted not yet) | benches/ac.sp |
-| psrr_1k | at least 45 dB | 66.9 dB | sf_hot | schematic (extracted not yet) | benches/psrr.sp |
-| psrr_1m | at least 20 dB | 27.9 dB | sf_hot | schematic (extracted not yet) | benches/psrr.sp |
-| settle, offset at 20 us less its final value | within 1 mV | 0.0007 mV | ff_hot | schematic | benches/settle.sp |
-| power at 3.3 V | at most 5 mW | 3.07 mW | tt | schematic | benches/power.sp |
-| bw_g100 (stretch) | at least 5 MHz | 1.79 MHz, unmet | ss_cold | schematic | benches/ac.sp |
-| noise_1m (stretch) | at most 15 nV/rtHz | 18.8 nV/rtHz, unmet | sf_hot | schematic | benches/noise.sp |
-| function_tt, gain of a 40 mV step | 9.5 to 10.5 | 10.04 | tt | schematic | benches/func.sp |
-| function, every corner | 9.5 to 10.5 | 10.06 | ss_cold | schematic | benches/func.sp |
-| stability_cfoa, peaking at gain 10 | at most 1 dB | 0.48 dB | ff_hot | schematic | benches/ac.sp |
-| stability_servo, phase margin | at least 60 deg | 69.5 deg | ss_cold | schematic | benches/servo.sp |
+| offset, mean plus and minus 3 sigma | within 4 mV | 2.17 mV | ss_cold | core extracted | benches/offset.sp |
+| gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | core extracted | benches/gain.sp |
+| bw_g10 | at least 20 MHz | 32.3 MHz | ss_cold | core extracted | benches/ac.sp |
+| psrr_1k | at least 45 dB | 76.1 dB | sf_hot | core extracted | benches/psrr.sp |
+| psrr_1m | at least 20 dB | 36.6 dB | ss_cold | core extracted | benches/psrr.sp |
+| settle, offset at 20 us less its final value | within 1 mV | 0.011 mV | sf_hot | core extracted | benches/settle.sp |
+| power at 3.3 V | at most 5 mW | 3.75 mW | tt | core extracted | benches/power.sp |
+| bw_g100 (stretch) | at least 5 MHz | 2.13 MHz, unmet | sf_hot | core extracted | benches/ac.sp |
+| noise_1m (stretch) | at most 15 nV/rtHz | 18.4 nV/rtHz, unmet | sf_hot | core extracted, .noise | benches/noise.sp |
+| function_tt, gain of a 40 mV step | 9.5 to 10.5 | 10.03 | tt | core extracted | benches/func.sp |
+| function, every corner | 9.5 to 10.5 | 10.04 | ss_cold | core extracted | benches/func.sp |
+| stability_cfoa, peaking at gain 10 | at most 1 dB | 0.42 dB | ff_hot | core extracted | benches/ac.sp |
+| stability_servo, phase margin | at least 60 deg | 67.2 deg | ss_cold | core extracted, second integrator from its sheet | benches/servo.sp |
 | model_bw | within 15 % | not built | | | |
 
-Every row that is not met, and every part of the specification that is not built yet, stands in [signoff/pending](signoff/pending), which CI prints.
+The project adds rows of its own, judged the same way:
 
-The same netlist runs with the servo on and off side by side in the func bench (same CI sign-off run, schematic). The uncompensated amplifier shows the raw buffer offset, which at fs_cold drives the output into the rail at gain 10.
+| row | limit | result | worst corner | bench |
+|---|---|---|---|---|
+| band_err_1m, gain at 1 MHz against 10, servo closed | within 1.5 % | -1.05 % | ss_cold | benches/band.sp |
+| band_step_1us, 40 mV step 1 us after its edge against 20 us | within 1.5 % | -0.99 % | sf_hot | benches/band.sp |
+| band_bw_cm, least gain-10 bandwidth at vdd/2 and vdd/2 -/+ 0.2 V | at least 20 MHz | 26.8 MHz | ss_cold | benches/band.sp |
+| function_offset, offset of the function transient | within 1 mV | -0.17 mV | ff_hot | benches/func.sp |
+| powerup100_offset, offset 20 us after power-up at gain 100 | within 1 mV | -0.20 mV | ff_hot | benches/powerup100.sp |
+| overrange_recovery, back within 1 mV after 10 us beyond range | at most 2 us | 5.19 us, unmet | sf_hot | benches/overrange.sp |
+| swing_high and swing_low, output range around REF | beyond +/- 0.3 V | +0.61 and -0.42 V | ss_cold | benches/swing.sp |
+| core_offset (signoff/core.toml), INN - INP of the core alone | within 1 mV | -0.10 mV | ff_hot | benches/core.sp |
+
+Every row that is not met, and every part of the specification that is not built yet, stands in [signoff/pending](signoff/pending), which CI prints. The overload recovery misses its own 2 us at every corner (3.4 us at ss_cold to 5.2 us at sf_hot). The three attempts at it are in doc/failures.rst.
+
+The same netlist runs with the servo on and off side by side in the func bench (same CI run, core extracted). The uncompensated amplifier shows the raw buffer offset and the followers' gain loss.
 
 | corner | gain, servo on | offset, servo on | gain, servo off | offset, servo off |
 |---|---|---|---|---|
-| tt | 10.04 | -0.05 mV | 9.62 | 43.8 mV |
-| ss_cold | 10.06 | 0.08 mV | 7.60 | 60.6 mV |
-| ff_hot | 10.03 | -0.17 mV | 9.69 | 21.7 mV |
-| sf_hot | 10.01 | -0.12 mV | 9.25 | -42.3 mV |
-| fs_cold | 10.03 | -0.06 mV | 0.65 (clipped) | 108.7 mV |
+| tt | 10.03 | -0.06 mV | 9.90 | 39.3 mV |
+| ss_cold | 10.04 | 0.06 mV | 7.28 | 63.0 mV |
+| ff_hot | 10.03 | -0.17 mV | 9.91 | 11.1 mV |
+| sf_hot | 10.03 | -0.11 mV | 9.87 | -31.1 mV |
+| fs_cold | 10.03 | -0.10 mV | 5.63 (clipped) | 105.7 mV |
 
-The offset servo crosses over between 94 kHz (sf_hot) and 144 kHz (ss_cold) with 66 to 71 dB of loop gain at 10 Hz (benches/servo.sp, schematic).
+The offset servo crosses over between 97 kHz (sf_hot) and 152 kHz (fs_cold) with 66 to 72 dB of loop gain at 10 Hz (benches/servo.sp).
+
+### Ranges
+
+The output range is where the incremental gain at gain 10 stays within 1 % of 10 with the servo closed (benches/swing.sp, REF at vdd/2). The input range at gain G is taken as the output range divided by G, so at gain 100 it is a tenth of the gain-10 figure below. The common-mode columns give the gain-10 bandwidth with REF and INP together at vdd/2 - 0.2 V, vdd/2 and vdd/2 + 0.2 V (benches/band.sp).
+
+| corner | output range around REF | input range at gain 10 | input range at gain 50 | bandwidth at vdd/2 - 0.2, vdd/2, vdd/2 + 0.2 V |
+|---|---|---|---|---|
+| tt | -0.64 to +0.83 V | -63.5 to +83.0 mV | -12.7 to +16.6 mV | 38.3, 38.3, 38.0 MHz |
+| ss_cold | -0.42 to +0.61 V | -42.1 to +61.3 mV | -8.4 to +12.3 mV | 28.7, 28.9, 26.8 MHz |
+| ff_hot | -0.87 to +1.04 V | -86.3 to +104.1 mV | -17.3 to +20.8 mV | 43.7, 43.7, 43.6 MHz |
+| sf_hot | -0.56 to +0.64 V | -56.2 to +63.9 mV | -11.2 to +12.8 mV | 29.8, 29.8, 28.6 MHz |
+| fs_cold | -0.72 to +0.99 V | -72.4 to +99.1 mV | -14.5 to +19.8 mV | 45.7, 45.9, 46.0 MHz |
+
+The common-mode range reached is vdd/2 -/+ 0.2 V at every corner, with at least 26.8 MHz of bandwidth. Outside the output range a one-sided hold keeps the servo from winding up in the direction that the clip would push it (see doc/design_review.rst, second review).
+
+### Layout
+
+The core is drawn by layout/core.py, a KLayout script that places the kit's PCells and draws straight wires. It is 147 um x 178 um (26,100 um2). signoff/core.toml finds no DRC error in it and matches it to its schematic (53 devices, 14 pins). Magic extracts 2.4 pF of wiring, and the two isolated p-wells add 142 fF on INN and 359 fF on the source of M4. Our own measurement of two kit rules (`make kit-rules`, layout/kit_rules.py) gives at most 11.3 um from any N+ area to its substrate or well tie (LU.b allows 20 um) and no wide-metal spacing below the kit's values.
+
+![core layout](doc/core_layout.png)
 
 ## Pins
 
@@ -74,11 +107,11 @@ make test       # the project's own tests (pytest)
 
 Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-CI (`.ci/run`) runs `make setup`, `make signoff` and `make test` in a fresh clone. The whole run took 36 s on an 8-core machine, most of it the 150 offset samples.
+CI (`.ci/run`) runs `make setup`, `make signoff` and `make test` in a fresh clone. `make signoff` first draws and extracts the core (`make core-layout`: the GDS, its LVS netlist and the extracted netlist with the wells, all in build/). The whole run took about 17 minutes on an 8-core machine, most of it the overload and band transients with the core extracted.
 
-While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise), and `make review` runs the design-review decks in review/ (about 2 minutes, results in review/results/, summary in review/README.md and doc/design_review.rst).
+While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise). `make review` runs the design-review rows of review/review.toml and review/review_r3.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (review/crossings.toml). Both copy signoff's table to review/results/ and are summarised in review/README.md and doc/design_review.rst. At the crossings every row holds except the plan's Z-mirror pole budget, which is on the pending list.
 
-The model checks gave, at tt on the schematic (`make checks`): drain junction capacitance of 3.0 fF for M1 (ad = 3.8 um2) and 8.8 fF for M2 (ad = 11 um2), so the kit computes the junction areas, and 4.09 nV/rtHz from one 1 kohm rppd unit, 1.003 times 4kTR, so rppd makes thermal noise.
+The model checks gave, at tt on the sheets (`make checks`): drain junction capacitance of 12.1 fF for M1 (ad = 15.2 um2) and 29.8 fF for M2 (ad = 38 um2), so the kit computes the junction areas, and 4.09 nV/rtHz from one 1 kohm rppd unit, 1.003 times 4kTR, so rppd makes thermal noise.
 
 ## Files
 
@@ -87,7 +120,9 @@ The model checks gave, at tt on the schematic (`make checks`): drain junction ca
 | cells/*.sch, *.sym | leaf cells as xschem sheets: bias, ibuf, tz, obuf, cmp, integ, gsw |
 | cells/rnet.py, rnet.spice | feedback network, 100 rppd units typed out by the script |
 | spice/core.spice, posnull.spice | hand-written levels above the leaves |
+| layout/ | the core's layout script, its LVS netlist and wells scripts, the kit-rule measurement and the layout picture |
 | benches/ | ngspice decks, one per bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the benches' measurements (against behavioural stand-ins in tests/cases) and of the rnet script; tests/faults holds the planted fault |
-| doc/ | design review table and the design failures met |
+| tests/ | pytest tests of the benches' measurements (against behavioural stand-ins in tests/cases), of the rnet script, the mismatch freezer, the kit-rule measurement and the layout netlist scripts; tests/faults holds the planted faults (one in tz, one in the layout) |
+| review/ | design-review and crossing configurations, their decks and their recorded tables |
+| doc/ | design review table, the design failures met, the core layout picture |

@@ -45,9 +45,10 @@ A bound comes from the specification where it has one, else from the plan's budg
 | R4 Z mirrors | `tz_ac.sp`, `benches/ac.sp`, `diodes.sp` | ff_hot, peaking also at fs_cold, diodes at every corner | both mirror poles at least 150 MHz (plan), peaking at most 1 dB, both diodes below 1.2 V (plan) |
 | R5 obuf headroom | `obuf_sweep.sp`, `benches/func.sp` | ss_cold, sf_hot | Vds - Vdsat of every obuf MOS above 0 over OUT = REF -/+ 0.3 V, function gain 9.5 to 10.5 |
 | R6 gain switches | `obuf_ac.sp`, `benches/gain.sp` | ss_cold | output pole at least 120 MHz and stage gain at least 0.95 (plan), gain error within 1.5 % at gain 10 and within 5 % at gain 50 (loose) |
-| R7 overload | `overrange.sp` | tt, ss_cold | recovery at gains 10 and 100 within the 60 us left in the run (loose) |
+| R7 overload | `benches/overrange.sp` | tt, ss_cold | recovery within 1 mV at most 2 us, worst of gains 10 and 100 in both directions, with the one-sided hold (the project's own row) |
 | R8 supply current | `benches/power.sp`, `idd.sp` | sf_hot, fs_cold | power from the transient and at the operating point at most 5 mW |
-| S1 power-up at gain 100 | `powerup100.sp` | tt, sf_hot, fs_cold | offset at 20 us within 1 mV of its final value |
+| S1 power-up at gain 100 | `benches/powerup100.sp` | tt, sf_hot, fs_cold | absolute offset at 20 us within 1 mV, with the one-sided hold |
+| F1, F2 headroom | `headroom.sp` | ss_cold at vdd/2 + cm, cm = -0.2, 0, +0.2 V | least Vds - Vdsat of the devices on A, B, the steering outputs and the mirror diodes above 0 |
 
 ## Crossing rows
 
@@ -83,10 +84,9 @@ The limits of the specification are those of the locked rows (function, offset, 
 | `tz_ac.sp` | Two tz cells with the real bias cell and Z held at vdd/2, one with an AC current out of DP and one into DN. The DC currents are copied from M1 and M2 of a full amplifier in the same deck. A pole is the -3 dB frequency of the current into Z. |
 | `obuf_sweep.sp` | obuf with the bias cell, Z swept over vdd/2 -/+ 1.2 V, and OUT loaded by 2 pF, rnet to REF at vdd/2 and both gsw cells (G10 on). |
 | `obuf_ac.sp` | The same output stage at the Z that puts OUT on REF (found by a DC sweep), then AC from Z to OUT. |
-| `overrange.sp` | Gains 10 and 100 side by side. Power-up as in the settle bench, INP at REF + 0.2 V (gain 10) or REF + 30 mV (gain 100) from 30 us to 40 us, then back to REF, run to 100 us. |
 | `idd.sp` | The amplifier at its operating point, gain 10, loop closed, built from its cells with ammeters in the ICP and ICN lines, so that the fold current is read at integ's ports. |
 | `diodes.sp` | The same operating point, printing the M1 and M2 currents, Rinv from their gm and the voltages of the two mirror diodes. |
-| `powerup100.sp` | The settle bench at gain 100, printing the absolute offset as well. There is no clip hold, so this shows the start-up that a hold must not break. |
+| `headroom.sp` | The amplifier at gain 10 with the servo closed and REF and INP at vdd/2 + cm, printing nodes A, B, DP and DN, and Vds - Vdsat and gds/gm of the followers, the steering outputs and their cascodes, the steering tail and the mirror diodes. |
 | `bias_op.sp` | The bias cell alone from 20 uA, printing its supply current, the currents into the PB, NCAS, PCAS and VM diodes and the voltages of those lines. |
 
 In `obuf_sweep.sp` and `obuf_ac.sp` INN is left to the network. In the amplifier INN follows REF + (OUT - REF)/10 at gain 10, so the open string draws exactly the same current from OUT.
@@ -95,9 +95,7 @@ Rinv is taken as 1/(gm1 + gm2), the model's gm of M1 and M2 in ibuf, whose bulks
 
 The saturation margin is the PSP model's own `vsat`, which is Vds - Vdsat, positive in saturation for either polarity. The figure is the least value over the points where OUT lies within REF -/+ 0.3 V, and the deck reports an error when the sweep does not reach that window.
 
-Recovery in R7 is counted from the moment INP returns to REF (40 us) until the input-referred offset (OUT - REF)/G - (INP - REF) stays within 1 mV of its average from 28 us to 30 us. The deck prints 1000 us if the offset is not back by the end of the run, which the row's bound catches.
-
 ## Not run
 
-- R7 with the clip hold, because integ has no hold yet.
 - The crossings with mismatch. Each crossing runs the nominal devices once, and the 30-sample offset spread stays with the sign-off's five corners.
+- The tables in review/results/ were recorded before the isolbox sizes of XD1 and XD4 in ibuf were brought to the drawn wells (15.84 um x 16.4 um and 37.92 um x 16.4 um, from 8 um x 24 um and 20 um x 24 um). The sign-off simulates the drawn wells.
