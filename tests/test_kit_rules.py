@@ -100,21 +100,16 @@ def test_nplus_without_tie_fails(tmp_path):
 
 # wide-metal spacing
 
+# a narrow neighbour, and a second wide line side by side
 @pytest.mark.parametrize("space, code", [(0.20, 1), (0.30, 0)])
-def test_wide_metal2_neighbour(tmp_path, space, code):
-    shapes = line(METAL2, 0, 0, 10, 1) + line(METAL2, 3, 1 + space, 5, 1.2 + space)
+@pytest.mark.parametrize("neighbour", [(3, 5, 0.2), (0, 10, 1.0)])
+def test_wide_metal2_neighbour(tmp_path, space, code, neighbour):
+    start, end, width = neighbour
+    shapes = line(METAL2, 0, 0, 10, 1) + line(METAL2, start, 1 + space, end, 1 + space + width)
     result, figures = measure(write_gds(tmp_path / "core.gds", shapes))
     assert result.returncode == code
     assert figures["space_Metal2_um"] == pytest.approx(space, abs=1e-3)
     assert figures["m2_e_violations"] == code
-
-
-@pytest.mark.parametrize("space, code", [(0.20, 1), (0.30, 0)])
-def test_two_wide_metal2_lines_side_by_side(tmp_path, space, code):
-    shapes = line(METAL2, 0, 0, 10, 1) + line(METAL2, 0, 1 + space, 10, 2 + space)
-    result, figures = measure(write_gds(tmp_path / "core.gds", shapes))
-    assert result.returncode == code
-    assert figures["space_Metal2_um"] == pytest.approx(space, abs=1e-3)
 
 
 def test_short_run_beside_wide_metal2_passes(tmp_path):
