@@ -67,7 +67,7 @@ The rest hold: the servo crosses over at 101 to 160 kHz with 67.6 to 71.6 degree
 Review of the first cut
 -----------------------
 
-The first cut met every binding row, but only as a servo-corrected DC amplifier. These findings, and the runs that now cover them, are as follows. Figures are from the present schematic unless a row says otherwise.
+The first cut met every binding row, but only as a servo-corrected DC amplifier. These findings, and the runs that now cover them, are as follows. Bench figures come from the CI sign-off run with the core extracted (the README's run), headroom figures from ``make review`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -82,12 +82,12 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
      - In band the gain was 3.6 % low at 1 MHz at tt and 8.6 % low at ss_cold, and an 80 mV step was 2.3 % short 1 us after its edge. Integ's steering outputs loaded nodes A and B through the levers.
      - serious
      - Steering pair between diodes, ICP mirrored into A and ICN folded twice and mirrored out of B, both outputs cascoded. Followers MN1, MN4 and MP2 at L = 1 um.
-     - ``band`` bench in the sign-off: err_1m_pct -0.59 to -1.06 % (ss_cold), step_1us_pct -0.50 to -0.85 % (sf_hot), both within the 1.5 % rows at every corner. Headroom table below (``review/headroom.sp``).
+     - ``band`` bench, core extracted: err_1m_pct -0.52 to -1.05 % (ss_cold), step_1us_pct -0.64 to -0.99 % (sf_hot), both within the 1.5 % rows at every corner. Headroom table below (``review/headroom.sp``).
    * - F2
      - At ss_cold the amplifier worked in band only within 0.1 V of vdd/2. At 1.35 V the steering device sinking ICN was in triode and the bandwidth fell to 0.22 MHz.
      - serious
      - B no longer carries the steering pair, only a cascoded mirror output. MP2 widened so that B keeps 0.39 V at vdd/2 - 0.2 V.
-     - ``band`` bench: bw_cm_mhz, the least of the three common-mode levels, is 26.6 MHz (ss_cold) to 45.2 MHz. Row f1_headroom: least Vds - Vdsat 47 mV (MNGO, vdd/2 - 0.2 V, ss_cold).
+     - ``band`` bench, core extracted: bw_cm_mhz, the least of the three common-mode levels, is 26.8 MHz (ss_cold) to 45.7 MHz. Row f1_headroom: least Vds - Vdsat 47 mV (MNGO, vdd/2 - 0.2 V, ss_cold).
    * - F3
      - Benches read one best-case point and the function gain 4.9 us after the step.
      - serious
@@ -117,7 +117,7 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
      - Noise work after drawing would redo the core's layout.
      - minor
      - The core's noise terms were left as the fast-path repairs set them, and the core was drawn after.
-     - ``noise`` bench: 15.6 to 18.6 nV/rtHz (sf_hot) against the 15 nV/rtHz stretch row. Later noise work stays in tz, obuf and rnet.
+     - ``noise`` bench, core extracted: 15.5 to 18.4 nV/rtHz (sf_hot) against the 15 nV/rtHz stretch row. Later noise work stays in tz, obuf and rnet.
 
 Headroom and conductance at ss_cold
 -----------------------------------
@@ -164,7 +164,7 @@ Vds - Vdsat (mV) and gds/gm of the devices on nodes A and B, the steering output
      - 849 and 727
      - 848 and 726
 
-Node A sits at 2.15, 2.35 and 2.55 V and node B at 0.39, 0.59 and 0.79 V. The least margin is MN1 at vdd/2 + 0.2 V, where DP holds at 1.92 V, and that is where the common-mode bandwidth is lowest (26.6 MHz).
+Node A sits at 2.15, 2.35 and 2.55 V and node B at 0.39, 0.59 and 0.79 V. The least margin is MN1 at vdd/2 + 0.2 V, where DP holds at 1.92 V, and that is where the common-mode bandwidth is lowest (26.8 MHz at ss_cold in the CI sign-off run, core extracted).
 
 Open against the plan
 ---------------------
@@ -188,4 +188,4 @@ Cases from the second review
    * - 1
      - A clip hold that diverts all of the comparison pair's current locks the loop at power-up whenever the raw offset clips the output (gain 100 at tt, gain 10 at sf_hot, a SEN restart at gain 100).
      - built, one-sided
-     - The hold never disconnects the pair from VC. In the blocked direction it takes away a rectified copy of the pair's current from a quarter-size replica, and only while the obuf clip sense says so. At the high clip the low sense loses its headroom at fs_cold and reads a clip too, so each side is enabled only while the other sense reads no clip. Without that gating the amplifier locked at 12 mV at fs_cold and gain 100 (first sign-off run of the hold). With it, the gain-100 power-up offset 20 us after power-up is -0.18 to +0.07 mV at the five corners (row powerup100_offset).
+     - The hold never disconnects the pair from VC. In the blocked direction it takes away a rectified copy of the pair's current from a quarter-size replica, and only while the obuf clip sense says so. At the high clip the low sense loses its headroom at fs_cold and reads a clip too, so each side is enabled only while the other sense reads no clip. Without that gating the amplifier locked at 12 mV at fs_cold and gain 100 (first sign-off run of the hold). With it, the gain-100 power-up offset 20 us after power-up is -0.20 to +0.07 mV at the five corners (row powerup100_offset, CI sign-off run, core extracted).

@@ -76,14 +76,19 @@ The first hold opened the path from the comparison pair to VC with transmission 
 Replica hold and its residual
 -----------------------------
 
-The hold that stays cancels the pair's current in the blocked direction with a rectified replica: a second pair on INP and INN (and a third with the inputs crossed) feeds a diode that takes only one sign, and a mirror of that diode, enabled by the clip sense, takes the same current away from VC. A replica at a quarter of the pair's size left 14 to 30 % of the wind-up, because its tail is not an exact quarter. A full-size replica left about 6 mV of VC - VM but put 1 pF more on INP and INN, and the gain-10 peaking at ff_hot rose from 0.3 to 0.78 dB. The quarter-size replica was kept. Even with no wind-up at all, recovery is held back by the comparison pair's own load mirror: after 10 us at full imbalance its 240 um2 diode takes about 1 us to come back, and meanwhile the pair drives VC the wrong way. The overrange_recovery row (at most 2 us) stays open with these three attempts on record.
+The hold that stays cancels the pair's current in the blocked direction with a rectified replica: a second pair on INP and INN (and a third with the inputs crossed) feeds a diode that takes only one sign, and a mirror of that diode, enabled by the clip sense, takes the same current away from VC. A replica at a quarter of the pair's size left 14 to 30 % of the wind-up, because its tail is not an exact quarter. On the scratch netlist (overrange bench at tt), a full-size replica left about 6 mV of VC - VM but put 1 pF more on INP and INN, and the gain-10 peaking at ff_hot rose from 0.3 to 0.78 dB. The quarter-size replica was kept. Even with no wind-up at all, recovery is held back by the comparison pair's own load mirror: after 10 us at full imbalance its 240 um2 diode takes about 1 us to come back, and meanwhile the pair drives VC the wrong way. The overrange_recovery row (at most 2 us) stays open with these three attempts on record.
 
 Power-up lock at fs_cold
 ------------------------
 
-The first sign-off run with the replica hold gave a gain-100 power-up offset of 12.05 mV at fs_cold, still there after 60 us (powerup100 bench). The raw offset clipped the output high, and at the high clip node D of obuf rose to 2.82 V while the low-clip sense diode sat at 2.85 V, so the low sense finger lost its Vds and SL read a low clip as well. Both halves of the hold were then on, which is the two-sided hold that the review warned about. Each half is now enabled only while the other sense reads no clip (MGH and MGL in cmp), and the same run gives -0.11 mV at fs_cold.
+The first sign-off run with the replica hold gave a gain-100 power-up offset of 12.05 mV at fs_cold, still there after 60 us (powerup100 bench). The raw offset clipped the output high, and at the high clip node D of obuf rose to 2.82 V while the low-clip sense diode sat at 2.85 V, so the low sense finger lost its Vds and SL read a low clip as well. Both halves of the hold were then on, which is the two-sided hold that the review warned about. Each half is now enabled only while the other sense reads no clip (MGH and MGL in cmp), and the powerup100 bench then gives -0.11 mV at fs_cold, on the schematic (signoff sim) and in the CI sign-off run with the core extracted alike.
 
 Circuit fault moved out of the drawn core
 -----------------------------------------
 
 The planted servo-polarity fault swapped the pair's gates in cmp.sch. Once the core is simulated from its layout, a change to that sheet no longer reaches the simulated netlist, so the fault would not be caught. The circuit fault now mislabels the gate of MNO in tz, a sheet that is still simulated as drawn, and the layout has its own fault.
+
+Servo bench loaded by a second core
+-----------------------------------
+
+Once the core had its pair output (EP) and integrating node (VC) on separate pins, the first open-loop servo bench loaded EP with a second core instead of a second integrator. It read 17.8 dB of loop gain at 10 Hz where the closed amplifier has about 70 dB (signoff sim, servo bench at tt). The second core's own buffer and pair were live, and their currents reached VM, the steering reference. The bench now loads EP with a second integ cell, as before, and reads 70.7 dB and 68.5 degrees at tt with the core extracted.
