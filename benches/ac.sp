@@ -1,4 +1,4 @@
-posnull closed-loop response at gains 10 and 100, 2 pF load
+posnull closed-loop response at gains 10, 50 and 100, 2 pF load, and at gain 10 with SEN low
 .include spice/core.spice
 .include spice/posnull.spice
 
@@ -26,9 +26,35 @@ vlow low 0 0
 cload100 out100 0 2p
 xamp100 vdd 0 inp100 ref100 out100 ibias100 low low sen posnull
 
+* gain 50
+rinp50 inp_src inp50 1k
+rref50 ref_src ref50 1
+ibias50 vdd ibias50 20u
+rbias50 vdd ibias50 10meg
+cload50 out50 0 2p
+xamp50 vdd 0 inp50 ref50 out50 ibias50 low g10 sen posnull
+
+* gain 10 with SEN low, on its own input so that the nulling loop can move it (see offset.sp)
+vinpo inpo_src 0 dc {vdd/2} ac 1
+rinpo inpo_src inpo 1k
+rrefo ref_src refo 1
+ibiaso vdd ibiaso 20u
+rbiaso vdd ibiaso 10meg
+cloado outo 0 2p
+xoff vdd 0 inpo refo outo ibiaso g10 g50 low posnull
+vnull null_on 0 1
+bnull inpo 0 i = v(null_on)*200u*tanh(100*(v(outo) - v(refo)))
+
 .control
 set num_threads=1
 op
+
+* hold the SEN-low input where the nulling loop put it, then open the loop for the AC run
+let in_null = v(inpo)
+set in_null = $&in_null
+alter vnull dc = 0
+alter vinpo dc = $in_null
+
 ac dec 40 100 1g
 let g10_db = vdb(out)
 let g100_db = vdb(out100)
@@ -43,5 +69,24 @@ let bw_g10_mhz = bw10/1e6
 let bw_g100_mhz = bw100/1e6
 let peak_g10_db = max10_db - ref10_db
 print bw_g10_mhz bw_g100_mhz peak_g10_db ref10_db ref100_db
+
+* gain 50, and the gain-10 error at 1 MHz with SEN high and low, against INP
+let g50_db = vdb(out50)
+meas ac ref50_db find g50_db at=1k
+let corner50_db = ref50_db - 3
+meas ac bw50 when g50_db=corner50_db fall=last
+let bw_g50_mhz = bw50/1e6
+let on_db = vdb(out) - vdb(inp)
+let off_db = vdb(outo) - vdb(inpo)
+meas ac on_1m_db find on_db at=1meg
+meas ac off_1m_db find off_db at=1meg
+let err_1m_pct = 100*(10^(on_1m_db/20)/10 - 1)
+let err_1m_off_pct = 100*(10^(off_1m_db/20)/10 - 1)
+print bw_g50_mhz ref50_db err_1m_pct err_1m_off_pct
+
+let g10_off_db = vdb(outo)
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curves.txt g10_db g50_db g100_db g10_off_db
 .endc
 .end

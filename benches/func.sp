@@ -51,5 +51,9 @@ let gain_open = (outo_high - outo_low)/(ino_high - ino_low)
 let vos_mv = 1000*(out_rest/10 - in_rest)
 let vos_open_mv = 1000*(outo_rest/10 - ino_rest)
 print gain gain_open vos_mv vos_open_mv
+
+set wr_singlescale
+set wr_vecnames
+wrdata func_wave.txt din dout dino douto
 .endc
 .end

@@ -28,6 +28,10 @@ vg50b g50b 0 {vdd}
 cload50 out50 0 2p
 xamp50 vdd 0 inp50 ref50 out50 ibias50 g10b g50b sen posnull
 
+* bench nulling loop on the gain-10 amplifier, off while vnull is 0 (see offset.sp)
+vnull null_on 0 0
+bnull inp 0 i = v(null_on)*200u*tanh(100*(v(out) - v(ref)))
+
 .control
 set num_threads=1
 op
@@ -61,5 +65,31 @@ let gain50 = (v(out50) - v(ref50) - $out50_low)/(v(inp50) - v(ref50) - $in50_low
 let err_pct = 100*(gain/10 - 1)
 let err50_pct = 100*(gain50/50 - 1)
 print gain err_pct gain50 err50_pct
+
+* The same gain-10 amplifier with SEN low. Its raw offset can clip the output at INP = REF, so INP
+* is first moved by the nulling loop until OUT sits on REF, and the two points are taken around there.
+alter vsen dc = 0
+alter vnull dc = 1
+op
+let in_null = v(inp)
+set in_null = $&in_null
+alter vnull dc = 0
+let low_off = $in_null - 0.02
+let high_off = $in_null + 0.02
+set low_off = $&low_off
+set high_off = $&high_off
+
+alter vinp dc = $low_off
+op
+let out_low_off = v(out) - v(ref)
+let in_low_off = v(inp) - v(ref)
+set out_low_off = $&out_low_off
+set in_low_off = $&in_low_off
+
+alter vinp dc = $high_off
+op
+let gain_off = (v(out) - v(ref) - $out_low_off)/(v(inp) - v(ref) - $in_low_off)
+let err_off_pct = 100*(gain_off/10 - 1)
+print gain_off err_off_pct
 .endc
 .end

@@ -24,5 +24,13 @@ noise v(out) vinp lin 1 1meg 1meg
 setplot noise1
 let vn_1m_nv = inoise_spectrum*1e9
 print vn_1m_nv
+
+* Density against frequency. The single point above makes no integrated plot, so this sweep's
+* densities land in noise2.
+noise v(out) vinp dec 10 100 100meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -10,6 +10,7 @@ xbias VDD VSS IBIAS PB PCAS NCAS VM bias
 xcore VDD VSS INP INN DP DN VM SEN SH SL PB IBIAS VCMP VSTEER core
 xload VDD VSS VCMP VM VDD VSS SEN PB IBIAS integ
 xtz VDD VSS DP DN Z PCAS NCAS tz
+xzcomp Z G10 VSS VDD zcomp
 xobuf VDD VSS Z OUT SH SL PB IBIAS obuf
 xrnet REF INN T9 T49 OUT VSS rnet
 xg10 T9 OUT G10 VDD VSS gsw

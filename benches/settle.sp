@@ -18,7 +18,7 @@ xamp vdd 0 inp ref out ibias g10 g50 sen posnull
 
 .control
 set num_threads=1
-save out ref inp
+save out ref inp vdd vdd#branch
 tran 10n 60u 0 20n
 let vos = 1000*((v(out)-v(ref))/10 - (v(inp)-v(ref)))
 meas tran vos_4 find vos at=4u
@@ -29,5 +29,15 @@ let err_mv = vos_20 - vos_final
 let err_4_mv = vos_4 - vos_final
 let err_10_mv = vos_10 - vos_final
 print err_mv err_4_mv err_10_mv vos_final
+
+* supply power once settled, bias current included as in power.sp
+meas tran idd avg vdd#branch from=50u to=60u
+meas tran vsupply avg v(vdd) from=50u to=60u
+let p_mw = -1000*idd*vsupply
+print p_mw
+
+set wr_singlescale
+set wr_vecnames
+wrdata settle_vos.txt vos
 .endc
 .end

@@ -34,5 +34,9 @@ meas dc out_hi_v find dout at=edge_hi
 let in_lo_mv = 1000*edge_lo
 let in_hi_mv = 1000*edge_hi
 print out_lo_v out_hi_v in_lo_mv in_hi_mv gain_mid
+
+set wr_singlescale
+set wr_vecnames
+wrdata swing_transfer.txt din dout gain
 .endc
 .end

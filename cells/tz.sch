@@ -8,7 +8,7 @@ T {tz: transimpedance stage, DP and DN mirrored into Z} -560 -420 0 0 0.4 0.4 {}
 T {Ports} -560 -260 0 0 0.3 0.3 {}
 T {PMOS mirror} -60 -260 0 0 0.3 0.3 {}
 T {NMOS mirror} 740 -260 0 0 0.3 0.3 {}
-T {Compensation} 1540 -260 0 0 0.3 0.3 {}
+T {Z wiring} 1540 -260 0 0 0.3 0.3 {}
 T {single diode for headroom; 240 um2 for
 matching} 150 -140 0 0 0.2 0.2 {}
 T {mirror output, matched to MPD} 150 60 0 0 0.2 0.2 {}
@@ -17,10 +17,6 @@ T {single diode for headroom; 180 um2 for
 matching} 950 -140 0 0 0.2 0.2 {}
 T {mirror output, matched to MND} 950 60 0 0 0.2 0.2 {}
 T {output cascode, short for speed} 950 260 0 0 0.2 0.2 {}
-T {compensation, about 0.38 pF sets the gain-10
-pole} 1750 -140 0 0 0.2 0.2 {}
-T {7 kohm lead zero near 60 MHz against the
-mirror poles, peaking under 1 dB at ff_hot} 1750 260 0 0 0.2 0.2 {}
 T {Z wiring to obuf, est. 30 fF} 1750 60 0 0 0.2 0.2 {}
 N 20 -90 20 -60 {lab=DP}
 N 20 -180 20 -120 {lab=VDD}
@@ -67,12 +63,6 @@ C {lab_pin.sym} 820 220 0 1 {name=l17 lab=Z}
 C {lab_pin.sym} 780 280 0 0 {name=l18 lab=NCAS}
 C {lab_pin.sym} 820 340 0 1 {name=l19 lab=NZ}
 C {lab_pin.sym} 820 280 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 -120 0 0 {name=CZ model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -150 0 0 {name=l21 lab=ZC}
-C {sg13g2_pr/rppd.sym} 1600 280 0 0 {name=RZ w=1u l=27u model=rppd body=VSS b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 250 0 0 {name=l40 lab=Z}
-C {lab_pin.sym} 1600 310 0 0 {name=l41 lab=ZC}
-C {lab_pin.sym} 1600 -90 0 0 {name=l22 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 80 0 0 {name=CZW model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1600 50 0 0 {name=l23 lab=Z}
 C {lab_pin.sym} 1600 110 0 0 {name=l24 lab=VSS}

@@ -117,7 +117,7 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
      - Noise work after drawing would redo the core's layout.
      - minor
      - The core's noise terms were left as the fast-path repairs set them, and the core was drawn after.
-     - ``noise`` bench, core extracted: 15.5 to 18.4 nV/rtHz (sf_hot) against the 15 nV/rtHz stretch row. Later noise work stays in tz, obuf and rnet.
+     - ``noise`` bench, core extracted: 15.5 to 18.4 nV/rtHz (sf_hot) against the 15 nV/rtHz stretch row. A .noise run with each device's share at sf_hot gives 14.4 nV to the drawn core and 10.2 nV to the tz mirrors, so even a noiseless tz leaves 15.3 nV. Three attempts in tz (``doc/failures.rst``) reached 17.5 nV only by giving up the common-mode range, and none was kept.
 
 Headroom and conductance at ss_cold
 -----------------------------------
@@ -171,8 +171,8 @@ Open against the plan
 
 Two budgets of the plan are not met, although no row of the specification fails because of them. Both are on the pending list.
 
-* Rinv is 532 to 542 ohm at the servo null (R1 rows, sf_hot and fs_cold), against 450 ohm. The followers now carry about 110 uA at L = 1 um for their output conductance, which costs gm.
-* The Z mirror poles are 53 and 85 MHz at ff_hot (R4 rows), against 150 MHz. A trial on the first cut with 100 um2 mirrors reached 154 and 194 MHz, but the offset row then came to 3.9 mV at ss_cold, against 4 mV. The mirrors stay large, and a 7 kohm lead resistor in series with Cz holds the peaking instead.
+* Rinv is 532 to 542 ohm at the servo null (R1 rows, sf_hot and fs_cold), against 450 ohm. The followers now carry about 110 uA at L = 1 um for their output conductance, which costs gm. Followers at 1.25 times the width reach 436 ohm on the schematic (third of three attempts in ``doc/failures.rst``), but that means redrawing the core for a bandwidth that is already 34 MHz at ss_cold against 20 MHz, and it was not drawn.
+* The Z mirror poles are 53 and 85 MHz at ff_hot (R4 rows), against 150 MHz. A trial on the first cut with 100 um2 mirrors reached 154 and 194 MHz, but the offset row then came to 3.9 mV at ss_cold, against 4 mV. At the same area, shorter and wider mirrors reach 127 and 161 MHz at best (three attempts in ``doc/failures.rst``). The mirrors stay as they are, and a 7 kohm lead resistor in series with Cz holds the peaking instead.
 
 Cases from the second review
 ----------------------------

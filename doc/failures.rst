@@ -92,3 +92,41 @@ Servo bench loaded by a second core
 -----------------------------------
 
 Once the core had its pair output (EP) and integrating node (VC) on separate pins, the first open-loop servo bench loaded EP with a second core instead of a second integrator. It read 17.8 dB of loop gain at 10 Hz where the closed amplifier has about 70 dB (signoff sim, servo bench at tt). The second core's own buffer and pair were live, and their currents reached VM, the steering reference. The bench now loads EP with a second integ cell, as before, and reads 70.7 dB and 68.5 degrees at tt with the core extracted.
+
+Gain-100 bandwidth held back by the gain-10 capacitor
+-----------------------------------------------------
+
+With one 0.38 pF Cz for every gain, gain 100 reached 2.13 MHz at sf_hot against the 5 MHz stretch row. The gain-100 loop sees about ten times the feedback resistance of gain 10, so it keeps its margin with far less capacitance. The compensation moved out of tz into its own cell, zcomp: 0.12 pF at every gain and 0.25 pF more switched in by G10. The first cut gave each capacitor its own 7 kohm lead resistor, which moved the lead zero up and raised the gain-10 peaking at ff_hot from 0.42 to 0.95 dB (ac bench, signoff sim, core extracted). One lead resistor now sits ahead of both capacitors, and the peaking is back to 0.51 dB. Gain 50 also runs on the small capacitor (0.20 dB of peaking at ff_hot), so the switch follows G10 alone, and a small PMOS ties the switched capacitor's bottom plate to its top plate at gains 50 and 100 so that no node floats. bw_g100 is now 6.70 MHz at ss_cold.
+
+Noise at 1 MHz above its stretch row
+------------------------------------
+
+noise_1m stands at 18.4 nV/rtHz at sf_hot against the 15 nV/rtHz stretch row. A .noise run of the whole amplifier with every device's share (noise bench netlist, sf_hot, core extracted) puts 14.4 nV on the drawn core (followers, level-shifter resistors RA and RB, steering fold), 10.2 nV on the four tz mirror devices, 4.5 nV on the feedback network (R1 parallel R2 alone is 4.3 nV) and 3.0 nV on bias. Without any tz noise at all, the rest is still 15.3 nV, so the row cannot be met with changes in tz, obuf and rnet alone. Three attempts in tz, each run at sf_hot for noise and at ss_cold with REF and INP at 1.7 V and 1.3 V for headroom (scratch copies of the noise bench netlist):
+
+1. Source degeneration of all four mirror devices with about 0.5 kohm of rppd: 17.8 nV/rtHz at sf_hot, 16.1 at ss_cold. The drain of the NMOS follower MN1 keeps 140 mV at 1.7 V (165 mV before).
+2. About 1 kohm of degeneration: 17.5 nV/rtHz at sf_hot, and MN1 is left with 87 mV at 1.7 V and MP2 with 164 mV at 1.3 V, which takes the common-mode range that band_bw_cm needs.
+3. Mirrors at half the width (higher overdrive, lower gm) with 0.5 kohm of degeneration: 17.5 nV/rtHz, and MN1 is left with 59 mV.
+
+None was kept, because each costs the headroom that the common-mode range at ss_cold depends on for at most 5 % of noise. Meeting the row needs the core's noise lowered (the level-shifter sources and followers in ibuf), which means a change of the drawn core with its DRC, LVS and extraction, and the core has no headroom for the degeneration it would take (review F8). The row stays open with its best figure.
+
+Z mirror poles below the plan's budget
+--------------------------------------
+
+The plan asks for the tz mirror poles above 150 MHz. At ff_hot they are 53 MHz (PMOS) and 85 MHz (NMOS) with 240 um2 and 180 um2 devices (review/tz_ac.sp, schematic). Three attempts, the later two on a scratch copy of the tz_ac netlist at ff_hot:
+
+1. Mirrors at 100 um2 met the poles but took the offset row to 3.9 mV at ss_cold (an earlier schematic run, in the README of that cut).
+2. The same area at half the length (PMOS 240/1, NMOS 120/1.5): 93.5 and 152 MHz.
+3. PMOS at a quarter of the length (480/0.5): 127 and 161 MHz.
+
+At the area that the offset row needs, the PMOS mirror stays under 150 MHz, and the higher gm/Id of the shorter devices raises their share of the noise at 1 MHz. The mirrors were kept, and the peaking that the budget protects is held by the 7 kohm lead resistor at Z instead (0.51 dB at ff_hot, limit 1 dB).
+
+Rinv above the plan's budget
+----------------------------
+
+The plan asks for Rinv, 1/(gm1 + gm2) of the followers at the servo null, of at most 450 ohm so that the gain-10 pole reaches its target. It is 542 ohm at sf_hot (review/range.sp, schematic). Three attempts on a scratch copy of that netlist at sf_hot, changing MN1 and MP2 alone:
+
+1. Both at twice the width: 278 ohm, with the supply current up from 1.12 to 1.31 mA, because the class-AB loop sets the followers' Vgs and wider devices carry more current at it.
+2. Both at L = 0.5 um: 256 ohm, and the servo null moves from 45 to 88 mV, which returns the followers' output conductance loss in band (the entry on follower output conductance above).
+3. Both at 1.25 times the width (MN1 100/1, MP2 250/1): 436 ohm with 1.17 mA.
+
+The third attempt meets the budget on the schematic, but it was not drawn: it means redrawing the core's ibuf row and its isolated well, and the budget exists for the gain-10 bandwidth, which is 34 MHz at ss_cold against its 20 MHz row. The budget stays open with 542 ohm.

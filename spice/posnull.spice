@@ -3,6 +3,7 @@
 xbias VDD VSS IBIAS PB PCAS NCAS VM bias
 xcore VDD VSS INP INN DP DN VM SEN SH SL PB IBIAS VC VC core
 xtz VDD VSS DP DN Z PCAS NCAS tz
+xzcomp Z G10 VSS VDD zcomp
 xobuf VDD VSS Z OUT SH SL PB IBIAS obuf
 
 * feedback network and gain switches

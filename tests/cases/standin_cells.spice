@@ -32,6 +32,10 @@ einn INN VSS slow VSS 1
 rz Z VSS 1k
 .ends tz
 
+.subckt zcomp Z G10 VSS VDD
+cz Z VSS 1p
+.ends zcomp
+
 .subckt obuf VDD VSS Z OUT SH SL PB NB
 eout OUT VSS Z VSS 1
 .ends obuf

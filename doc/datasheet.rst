@@ -1,0 +1,220 @@
+posnull datasheet
+=================
+
+posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous offset servo. It sits between an image sensor's column readout and its ADC and gives OUT = REF + G (INP - REF), with G set to 10, 50 or 100 by two pins. The feedback network is inside the cell, so it is placed as a complete gain stage with no external resistors.
+
+The input buffer is a class-AB complementary source follower. It gives the amplifier its speed, but the threshold mismatch between its NMOS and PMOS followers leaves tens of millivolts of offset, more at the skewed corners. A slow servo takes that offset out. A common-centroid PMOS pair compares INP with INN, an integrator on a MIM capacitor holds the error, and a steering pair feeds it back as two currents into the buffer's level shifters until INN sits on INP. What is left is the offset of the comparison pair and of the mirrors at the high-impedance node. The servo crosses over at 100 to 150 kHz, so it settles within about 10 us of power-up and also rejects slow supply ripple. Above its crossover the buffer works on its own, as in any current-feedback amplifier, so the gain error in band is that of the followers rather than the DC figure.
+
+Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor. There is no logic and no clock.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - pin
+     - function
+   * - VDD, VSS
+     - supply, 3.0 to 3.6 V
+   * - INP
+     - signal input, MOS gates only
+   * - REF
+     - foot of the internal 1 kohm R1. The output is referred to REF and the current of the feedback network flows in it, so it must be driven from a low impedance (1 ohm in the testbenches).
+   * - OUT
+     - output, for a load of 2 pF
+   * - IBIAS
+     - bias current input, 20 uA into the pin
+   * - G10, G50
+     - gain select at CMOS levels, see the table below
+   * - SEN
+     - servo enable. High closes the offset loop. Low shorts the integrating capacitor, which holds the correction at zero, so the cell runs as an uncompensated amplifier. A rising edge restarts the loop from a discharged integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - G10
+     - G50
+     - gain
+   * - high
+     - any
+     - 10
+   * - low
+     - high
+     - 50
+   * - low
+     - low
+     - 100
+
+No pin state opens the feedback loop.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typical
+     - max
+     - unit
+   * - supply, VDD - VSS
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - bias current into IBIAS
+     -
+     - 20
+     -
+     - uA
+   * - load on OUT
+     -
+     - 2
+     -
+     - pF
+   * - REF and INP common mode
+     - vdd/2 - 0.2
+     - vdd/2
+     - vdd/2 + 0.2
+     - V
+
+The testbenches drive INP through 1 kohm, REF through 1 ohm and IBIAS from a current source with 10 Mohm beside it, and they ramp the supply and logic pins with real edges. The results are taken at five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - VDD (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 3.3
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0
+     - -20
+     - wcs
+   * - ff_hot
+     - fast
+     - 3.6
+     - 85
+     - bcs
+   * - sf_hot
+     - slow NMOS, fast PMOS
+     - 3.0
+     - 85
+     - wcs
+   * - fs_cold
+     - fast NMOS, slow PMOS
+     - 3.6
+     - -20
+     - bcs
+
+The two skewed corners set the largest raw offset of the input buffer.
+
+Results
+-------
+
+Every figure comes from ngspice runs of the testbenches in ``benches/`` under signoff, with the kit's models. Each run simulates the core (ibuf, cmp and integ) extracted from its layout, with its two isolated p-wells added back as capacitors, and the other blocks from their sheets with estimated wire loads. signoff prints such rows as "schematic", because it calls a row extracted only when every block of the bench is drawn (a 'tool:' row in ``signoff/pending``), so the tables below say "core extracted". Each row gives the typical value at tt and the worst value over the corners, that is the one nearest its limit. For the offset each corner gives the mean minus and plus 3 sigma of 30 mismatch samples.
+
+.. include:: datasheet_table.rst
+   :start-after: .. part rows
+   :end-before: .. part servo
+
+The noise row is an estimate from ngspice's .noise analysis. The model_bw row waits for the behavioural model, which is not built.
+
+Servo on and off
+~~~~~~~~~~~~~~~~
+
+The same netlist runs with SEN high and with SEN low. With SEN low the raw offset (up to about 100 mV at the skewed corners) can put the output beyond its range at gain 10, so the testbenches first move INP with a slow nulling loop of their own until OUT sits on REF, and take the SEN-low figures around that point. The nulling loop is part of the testbench, not of the cell, and it is open during every AC analysis. The offset testbench solves each mismatch sample twice, once with SEN high and once with SEN low, so both columns come from the same devices. The DC gain error is taken from two operating points 40 mV apart, and the error at 1 MHz from the AC gain against INP, both at gain 10.
+
+.. include:: datasheet_table.rst
+   :start-after: .. part servo
+   :end-before: .. part rejection
+
+The supply rejection is input-referred, at gain 10, from the supply ripple at OUT against the signal gain.
+
+.. include:: datasheet_table.rst
+   :start-after: .. part rejection
+   :end-before: .. part ranges
+
+Ranges
+~~~~~~
+
+The output range is where the incremental gain at gain 10 stays within 1 % of 10 with the servo closed and REF at vdd/2. The input range at gain G is the output range divided by G, so at gain 100 it is a tenth of the gain-10 figure.
+
+.. include:: datasheet_table.rst
+   :start-after: .. part ranges
+   :end-before: .. part sources
+
+Beyond the output range a one-sided hold keeps the servo from winding up in the direction that the clip pushes it. The time back to within 1 mV of the earlier offset after 10 us beyond the range is the overrange_recovery row.
+
+Curves
+------
+
+.. include:: datasheet_table.rst
+   :start-after: .. part sources
+   :end-before: .. part end
+
+.. figure:: plots/closed_loop.png
+
+   Closed-loop gain OUT/INP at gains 10, 50 and 100 with 2 pF and SEN high, and at gain 10 with SEN low (dashed, tt). From |closed_loop_source|.
+
+.. figure:: plots/offset_histogram.png
+
+   Input offset of the mismatch samples at each corner, with SEN high (servo on) and SEN low (servo off) on the same samples. From |offset_histogram_source|.
+
+.. figure:: plots/settling.png
+
+   Offset after power-up from a discharged integrator at gain 10, against its final value. The supply ramps over 1 us from time zero, and the settle row reads the error at 20 us (dotted lines at 1 mV and 20 us). From |settling_source|.
+
+.. figure:: plots/step.png
+
+   Output after a 40 mV step of INP (from +20 to -20 mV around REF, 10 ns edge) at gain 10, once the servo has settled (left), and the same output against its value at 34.9 us (right). With SEN high the servo follows the step's slow content and leaves a tail of a few millivolts at the output. With SEN low (dashed, tt) there is no tail, but the gain is lower. The testbench's time step is at most 20 ns, so the edge itself is not resolved. From |step_source|.
+
+.. figure:: plots/psrr.png
+
+   Input-referred supply rejection at gain 10 with SEN high (solid) and SEN low (dashed). The triangles mark the limits at 1 kHz and 1 MHz. From |psrr_source|.
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density at gain 10 with SEN high, estimated from .noise with a noiseless 1 kohm source. The triangle marks the stretch limit at 1 MHz. From |noise_source|.
+
+.. figure:: plots/ranges.png
+
+   DC transfer at gain 10 with the servo closed (left) and its incremental gain against the output (right). The grey band is 10 within 1 %. From |ranges_source|.
+
+.. figure:: plots/power.png
+
+   Supply power, bias current included, averaged from 50 to 60 us after power-up at gain 10. The star is the power row at tt, from bench power. The dotted line is the 5 mW limit, which holds at tt and 3.3 V. From |power_source|.
+
+Layout
+------
+
+Only the core (ibuf, cmp and integ) is drawn. It is 147 um by 178 um, made by ``layout/core.py`` from the kit's PCells, DRC-clean and matched to its schematic in ``signoff/core.toml``. The other blocks have no layout yet, so posnull cannot be placed as one cell yet and its pin positions are not fixed.
+
+.. figure:: plots/core_layout.png
+
+   Core layout, drawn from ``build/gds/core.gds`` by ``layout/picture.py`` (``make layout-picture``).
+
+Use
+---
+
+Give REF a low-impedance source, because R1's current flows in it. At gain 10 an output 0.8 V above REF draws 80 uA from REF. Hold SEN high in normal operation. After power-up the servo starts from zero correction, and the settle row gives the offset error 20 us after the supply starts to rise. A rising edge of SEN restarts the servo in the same way, but it has no testbench of its own. The input range shrinks with the gain, so at gain 100 the input must stay within a tenth of the gain-10 range in the table above.
+
+Making the figures
+------------------
+
+``make datasheet`` runs ``doc/plots.py`` on the last sign-off run in ``build/signoff/posnull`` (after ``make signoff``). It writes the plots in ``doc/plots/`` and the tables in ``doc/datasheet_table.rst``, and it stops with an error that names the file when an input is missing or garbled. ``python3 doc/plots.py FOLDER --partial`` accepts a run that lacks some corners, while working. The offset testbench's runs and the tables of every testbench are read from ``spec/BENCH/CORNER`` (or ``CORNER_sample_N``) in the run folder: each run's ``run.log`` for its printed figures, and the curves that the testbenches write with ngspice's wrdata beside it (``ac_curves.txt``, ``psrr_curves.txt``, ``settle_vos.txt``, ``func_wave.txt``, ``noise_density.txt`` and ``swing_transfer.txt``).

@@ -1,0 +1,5 @@
+* The cells of bench ac
+* bias
+.subckt bias A B
+R1 A B 1k
+.ends bias

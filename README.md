@@ -12,6 +12,7 @@ posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous of
                   +-----------------------------------------------------------------------------+
  REF -- R1 1k -- INN -- 9k -- T9 -- 40k -- T49 -- 50k -- OUT      gsw (G10): T9 to OUT, gsw (G50): T49 to OUT
  bias: IBIAS reference, PB, NB, PCAS, NCAS and VM for every block
+ zcomp: 7 kohm lead resistor from Z to 0.12 pF, and 0.25 pF more switched in by G10
 ```
 
 ## Results
@@ -117,7 +118,7 @@ The model checks gave, at tt on the sheets (`make checks`): drain junction capac
 
 | path | contents |
 |---|---|
-| cells/*.sch, *.sym | leaf cells as xschem sheets: bias, ibuf, tz, obuf, cmp, integ, gsw |
+| cells/*.sch, *.sym | leaf cells as xschem sheets: bias, ibuf, tz, zcomp, obuf, cmp, integ, gsw |
 | cells/rnet.py, rnet.spice | feedback network, 100 rppd units typed out by the script |
 | spice/core.spice, posnull.spice | hand-written levels above the leaves |
 | layout/ | the core's layout script, its LVS netlist and wells scripts, the kit-rule measurement and the layout picture |
