@@ -111,8 +111,8 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
    * - F7
      - Common-mode peaking of the instrumentation amplifier.
      - serious
-     - Not built yet. The instrumentation amplifier is on the pending list.
-     - none yet
+     - Open. The instrumentation amplifier is drafted (``spice/inamp.spice``) with nothing at the joined REF node, and its common-mode loop peaks at every gain. The switched Cz that lets gain 100 reach its bandwidth makes the common-mode loop of gains 50 and 100 worse, so the compensation for this use has to sit at the joined REF node or in the gains offered. It is on the pending list.
+     - ``benches/inamp.sp`` and ``benches/inamp_step.sp`` by signoff sim at the five corners, core extracted, not part of the CI sign-off: common-mode peaking 3.4 to 5.9 dB at gain 10, 4.2 to 7.1 dB at gain 50, 5.7 to 7.9 dB at gain 100 (worst ff_hot), step overshoot 65 to 95 %.
    * - F8
      - Noise work after drawing would redo the core's layout.
      - minor
