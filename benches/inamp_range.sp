@@ -8,11 +8,11 @@ vhigh high 0 {vdd}
 vlow low 0 0
 vsen sen 0 {vdd}
 
-* The common mode ramps 0.8 V away from vdd/2 in 40 us, up for one pair and down for the other.
+* The common mode ramps 1 V away from vdd/2 in 50 us, up for one pair and down for the other.
 * No DC sweep is used because every point would need a transient operating point (see inamp.sp).
 * The servo follows a ramp this slow to well under a microvolt.
-vup up 0 pwl 0 {vdd/2} 1u {vdd/2} 41u {vdd/2+0.8}
-vdown down 0 pwl 0 {vdd/2} 1u {vdd/2} 41u {vdd/2-0.8}
+vup up 0 pwl 0 {vdd/2} 1u {vdd/2} 51u {vdd/2+1}
+vdown down 0 pwl 0 {vdd/2} 1u {vdd/2} 51u {vdd/2-1}
 
 * in each pair one amplifier sees +5 mV and the other -5 mV differential
 .subckt pair cm vdd sen high low outa outb ina inb
@@ -53,7 +53,7 @@ set num_threads=1
 * operating point from a 100 us transient, as in inamp.sp
 optran 0 0 0 1u 100u 0
 save up down up_outa up_outb up_ina up_inb down_outa down_outb down_ina down_inb
-tran 50n 41u 0 50n
+tran 50n 51u 0 50n
 
 * incremental differential gain along each ramp
 let gain_up = (v(up_outa) - v(up_outb))/(v(up_ina) - v(up_inb))

@@ -133,7 +133,7 @@ Every figure comes from ngspice runs of the testbenches in ``benches/`` under si
    :start-after: .. part rows
    :end-before: .. part servo
 
-The noise row is an estimate from ngspice's .noise analysis. The model_bw row waits for the behavioural model, which is not built.
+The noise row is an estimate from ngspice's .noise analysis. The model_bw row compares the behavioural model (``model/posnull_model.py``, parameters from block decks at the same corner) with the whole amplifier's gain-10 bandwidth in the same run of the model bench. The model reads 1.5 to 8.5 % low.
 
 Servo on and off
 ~~~~~~~~~~~~~~~~
@@ -213,6 +213,11 @@ Use
 ---
 
 Give REF a low-impedance source, because R1's current flows in it. At gain 10 an output 0.8 V above REF draws 80 uA from REF. Hold SEN high in normal operation. After power-up the servo starts from zero correction, and the settle row gives the offset error 20 us after the supply starts to rise. A rising edge of SEN restarts the servo in the same way, but it has no testbench of its own. The input range shrinks with the gain, so at gain 100 the input must stay within a tenth of the gain-10 range in the table above.
+
+Instrumentation amplifier
+-------------------------
+
+Two posnull cells with their REF pins joined form the first stage of an instrumentation amplifier (``spice/inamp.spice``): the two R1 resistors become a 2 kohm gain resistor, the differential gain is G and the common mode passes at unity, for a differential ADC. It is not released. With nothing at the joined REF node, no current flows in R1 in common mode, so each amplifier's loop crosses over higher, and each output peaks 3.4 to 7.9 dB in common mode at gains 10, 50 and 100 (signoff sim of ``benches/inamp.sp`` at the five corners, core extracted, not part of the CI sign-off). The open items are in ``signoff/pending``.
 
 Making the figures
 ------------------

@@ -87,7 +87,7 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
      - At ss_cold the amplifier worked in band only within 0.1 V of vdd/2. At 1.35 V the steering device sinking ICN was in triode and the bandwidth fell to 0.22 MHz.
      - serious
      - B no longer carries the steering pair, only a cascoded mirror output. MP2 widened so that B keeps 0.39 V at vdd/2 - 0.2 V.
-     - ``band`` bench, core extracted: bw_cm_mhz, the least of the three common-mode levels, is 26.8 MHz (ss_cold) to 45.7 MHz. Row f1_headroom: least Vds - Vdsat 47 mV (MNGO, vdd/2 - 0.2 V, ss_cold).
+     - ``band`` bench, core extracted: bw_cm_mhz, the least of the three common-mode levels, is 28.0 MHz (ss_cold) to 47.2 MHz. Row f1_headroom: least Vds - Vdsat 47 mV (MNGO, vdd/2 - 0.2 V, ss_cold).
    * - F3
      - Benches read one best-case point and the function gain 4.9 us after the step.
      - serious
@@ -164,7 +164,7 @@ Vds - Vdsat (mV) and gds/gm of the devices on nodes A and B, the steering output
      - 849 and 727
      - 848 and 726
 
-Node A sits at 2.15, 2.35 and 2.55 V and node B at 0.39, 0.59 and 0.79 V. The least margin is MN1 at vdd/2 + 0.2 V, where DP holds at 1.92 V, and that is where the common-mode bandwidth is lowest (26.8 MHz at ss_cold in the CI sign-off run, core extracted).
+Node A sits at 2.15, 2.35 and 2.55 V and node B at 0.39, 0.59 and 0.79 V. The least margin is MN1 at vdd/2 + 0.2 V, where DP holds at 1.92 V, and that is where the common-mode bandwidth is lowest (28.0 MHz at ss_cold in the CI sign-off run, core extracted).
 
 Open against the plan
 ---------------------

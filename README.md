@@ -17,24 +17,24 @@ posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous of
 
 ## Results
 
-The figures come from the sign-off run of CI (`make signoff`, which runs `signoff run` on signoff/posnull.toml and signoff/core.toml). The core (ibuf, cmp and integ) is drawn, and every row of the amplifier simulates it extracted from its layout, with its two isolated p-wells added back as capacitors. The other blocks (bias, tz, obuf, gsw, rnet) are simulated from their sheets with estimated wire loads. signoff prints such rows as "on the schematic", because it calls a row extracted only when every block is drawn (a 'tool:' line in the pending list). Each row is judged at the five locked corners (tt, ss_cold, ff_hot, sf_hot, fs_cold), the offset row with 30 mismatch samples at each. The figure given is the worst over the corners.
+The figures come from the sign-off run of CI (`make signoff`, which runs `signoff run` on signoff/posnull.toml and signoff/core.toml). The core (ibuf, cmp and integ) is drawn, and every row of the amplifier simulates it extracted from its layout, with its two isolated p-wells added back as capacitors. The other blocks (bias, tz, zcomp, obuf, gsw, rnet) are simulated from their sheets with estimated wire loads. signoff prints such rows as "on the schematic", because it calls a row extracted only when every block is drawn (a 'tool:' line in the pending list). Each row is judged at the five locked corners (tt, ss_cold, ff_hot, sf_hot, fs_cold), the offset row with 30 mismatch samples at each. The figure given is the worst over the corners.
 
 | row | limit | result | worst corner | netlist | bench |
 |---|---|---|---|---|---|
 | offset, mean plus and minus 3 sigma | within 4 mV | 2.17 mV | ss_cold | core extracted | benches/offset.sp |
 | gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | core extracted | benches/gain.sp |
-| bw_g10 | at least 20 MHz | 32.3 MHz | ss_cold | core extracted | benches/ac.sp |
+| bw_g10 | at least 20 MHz | 34.2 MHz | ss_cold | core extracted | benches/ac.sp |
 | psrr_1k | at least 45 dB | 76.1 dB | sf_hot | core extracted | benches/psrr.sp |
 | psrr_1m | at least 20 dB | 36.6 dB | ss_cold | core extracted | benches/psrr.sp |
 | settle, offset at 20 us less its final value | within 1 mV | 0.011 mV | sf_hot | core extracted | benches/settle.sp |
 | power at 3.3 V | at most 5 mW | 3.75 mW | tt | core extracted | benches/power.sp |
-| bw_g100 (stretch) | at least 5 MHz | 2.13 MHz, unmet | sf_hot | core extracted | benches/ac.sp |
+| bw_g100 (stretch) | at least 5 MHz | 6.70 MHz | ss_cold | core extracted | benches/ac.sp |
 | noise_1m (stretch) | at most 15 nV/rtHz | 18.4 nV/rtHz, unmet | sf_hot | core extracted, .noise | benches/noise.sp |
 | function_tt, gain of a 40 mV step | 9.5 to 10.5 | 10.03 | tt | core extracted | benches/func.sp |
 | function, every corner | 9.5 to 10.5 | 10.04 | ss_cold | core extracted | benches/func.sp |
-| stability_cfoa, peaking at gain 10 | at most 1 dB | 0.42 dB | ff_hot | core extracted | benches/ac.sp |
+| stability_cfoa, peaking at gain 10 | at most 1 dB | 0.50 dB | ff_hot | core extracted | benches/ac.sp |
 | stability_servo, phase margin | at least 60 deg | 67.2 deg | ss_cold | core extracted, second integrator from its sheet | benches/servo.sp |
-| model_bw | within 15 % | not built | | | |
+| model_bw, model against transistors on gain-10 bandwidth | within 15 % | -8.5 % | sf_hot | core extracted, model | model/bench.py |
 
 The project adds rows of its own, judged the same way:
 
@@ -42,12 +42,12 @@ The project adds rows of its own, judged the same way:
 |---|---|---|---|---|
 | band_err_1m, gain at 1 MHz against 10, servo closed | within 1.5 % | -1.05 % | ss_cold | benches/band.sp |
 | band_step_1us, 40 mV step 1 us after its edge against 20 us | within 1.5 % | -0.99 % | sf_hot | benches/band.sp |
-| band_bw_cm, least gain-10 bandwidth at vdd/2 and vdd/2 -/+ 0.2 V | at least 20 MHz | 26.8 MHz | ss_cold | benches/band.sp |
+| band_bw_cm, least gain-10 bandwidth at vdd/2 and vdd/2 -/+ 0.2 V | at least 20 MHz | 28.1 MHz | ss_cold | benches/band.sp |
 | function_offset, offset of the function transient | within 1 mV | -0.17 mV | ff_hot | benches/func.sp |
 | powerup100_offset, offset 20 us after power-up at gain 100 | within 1 mV | -0.20 mV | ff_hot | benches/powerup100.sp |
 | overrange_recovery, back within 1 mV after 10 us beyond range | at most 2 us | 5.19 us, unmet | sf_hot | benches/overrange.sp |
 | swing_high and swing_low, output range around REF | beyond +/- 0.3 V | +0.61 and -0.42 V | ss_cold | benches/swing.sp |
-| core_offset (signoff/core.toml), INN - INP of the core alone | within 1 mV | -0.10 mV | ff_hot | benches/core.sp |
+| core_offset (signoff/core.toml, extracted, SIGNOFF PASS), INN - INP of the core alone | within 1 mV | -0.10 mV | ff_hot | benches/core.sp |
 
 Every row that is not met, and every part of the specification that is not built yet, stands in [signoff/pending](signoff/pending), which CI prints. The overload recovery misses its own 2 us at every corner (3.4 us at ss_cold to 5.2 us at sf_hot). The three attempts at it are in doc/failures.rst.
 
@@ -69,19 +69,27 @@ The output range is where the incremental gain at gain 10 stays within 1 % of 10
 
 | corner | output range around REF | input range at gain 10 | input range at gain 50 | bandwidth at vdd/2 - 0.2, vdd/2, vdd/2 + 0.2 V |
 |---|---|---|---|---|
-| tt | -0.64 to +0.83 V | -63.5 to +83.0 mV | -12.7 to +16.6 mV | 38.3, 38.3, 38.0 MHz |
-| ss_cold | -0.42 to +0.61 V | -42.1 to +61.3 mV | -8.4 to +12.3 mV | 28.7, 28.9, 26.8 MHz |
-| ff_hot | -0.87 to +1.04 V | -86.3 to +104.1 mV | -17.3 to +20.8 mV | 43.7, 43.7, 43.6 MHz |
-| sf_hot | -0.56 to +0.64 V | -56.2 to +63.9 mV | -11.2 to +12.8 mV | 29.8, 29.8, 28.6 MHz |
-| fs_cold | -0.72 to +0.99 V | -72.4 to +99.1 mV | -14.5 to +19.8 mV | 45.7, 45.9, 46.0 MHz |
+| tt | -0.64 to +0.83 V | -63.5 to +83.0 mV | -12.7 to +16.6 mV | 39.9, 40.0, 39.6 MHz |
+| ss_cold | -0.42 to +0.61 V | -42.1 to +61.3 mV | -8.4 to +12.3 mV | 30.0, 30.2, 28.0 MHz |
+| ff_hot | -0.87 to +1.04 V | -86.3 to +104.1 mV | -17.3 to +20.8 mV | 44.9, 44.9, 44.8 MHz |
+| sf_hot | -0.56 to +0.64 V | -56.2 to +63.9 mV | -11.2 to +12.8 mV | 31.2, 31.2, 29.8 MHz |
+| fs_cold | -0.72 to +0.99 V | -72.4 to +99.1 mV | -14.5 to +19.8 mV | 47.2, 47.4, 47.5 MHz |
 
-The common-mode range reached is vdd/2 -/+ 0.2 V at every corner, with at least 26.8 MHz of bandwidth. Outside the output range a one-sided hold keeps the servo from winding up in the direction that the clip would push it (see doc/design_review.rst, second review).
+The common-mode range reached is vdd/2 -/+ 0.2 V at every corner, with at least 28.0 MHz of bandwidth. Outside the output range a one-sided hold keeps the servo from winding up in the direction that the clip would push it (see doc/design_review.rst, second review).
 
 ### Layout
 
 The core is drawn by layout/core.py, a KLayout script that places the kit's PCells and draws straight wires. It is 147 um x 178 um (26,100 um2). signoff/core.toml finds no DRC error in it and matches it to its schematic (53 devices, 14 pins). Magic extracts 2.4 pF of wiring, and the two isolated p-wells add 142 fF on INN and 359 fF on the source of M4. Our own measurement of two kit rules (`make kit-rules`, layout/kit_rules.py) gives at most 11.3 um from any N+ area to its substrate or well tie (LU.b allows 20 um) and no wide-metal spacing below the kit's values.
 
 ![core layout](doc/core_layout.png)
+
+## Model
+
+model/posnull_model.py describes posnull as a current-feedback loop: the closed-loop gain is G T / (T + R2 + G Zinn) with T = A K Zt, where Zt is Rt in parallel with the lead resistor and Cz at Z, plus the buffer's gain and the servo around it. The model bench (`python3 model/bench.py`, a signoff command bench) simulates the blocks at each corner with the core extracted, reads Rinv, the buffer gain with the servo open and closed, Rt, Cz for each gain setting, A, the mirror ratio and poles, the servo crossover and the noise densities, and compares the model's gain-10 bandwidth with the whole amplifier's AC in the same run (row model_bw). It also prints the model's gain against bandwidth, DC gain error, residual offset, settling and noise (model/README.md).
+
+## Instrumentation amplifier
+
+spice/inamp.spice joins the REF pins of two posnull amplifiers, so the two R1 resistors form a 2 kohm gain resistor, the differential gain is G and the common mode passes at unity. It is a draft and is not signed off: with nothing at the joined REF node, no current flows in R1 in common mode, each amplifier's loop crosses over higher, and each output peaks 3.4 to 7.9 dB in common mode (review F7, doc/design_review.rst). Its benches (benches/inamp*.sp) and the figures of their runs are given in the pending list.
 
 ## Pins
 
@@ -106,9 +114,9 @@ make signoff    # netlists the sheets, then signoff run on every configuration i
 make test       # the project's own tests (pytest)
 ```
 
-Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
+Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest, numpy, scipy, matplotlib). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-CI (`.ci/run`) runs `make setup`, `make signoff` and `make test` in a fresh clone. `make signoff` first draws and extracts the core (`make core-layout`: the GDS, its LVS netlist and the extracted netlist with the wells, all in build/). The whole run took about 17 minutes on an 8-core machine, most of it the overload and band transients with the core extracted.
+CI (`.ci/run`) runs `make setup`, `make signoff`, `make datasheet` and `make test` in a fresh clone. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from that sign-off run (doc/plots.py). `make signoff` first draws and extracts the core (`make core-layout`: the GDS, its LVS netlist and the extracted netlist with the wells, all in build/). The whole CI run took 1690 s (28 minutes) on this 2-core machine, most of it the overload and band transients with the core extracted and the offset bench's 150 samples, each solved with SEN high and low.
 
 While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise). `make review` runs the design-review rows of review/review.toml and review/review_r3.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (review/crossings.toml). Both copy signoff's table to review/results/ and are summarised in review/README.md and doc/design_review.rst. At the crossings every row holds except the plan's Z-mirror pole budget, which is on the pending list.
 
@@ -124,6 +132,8 @@ The model checks gave, at tt on the sheets (`make checks`): drain junction capac
 | layout/ | the core's layout script, its LVS netlist and wells scripts, the kit-rule measurement and the layout picture |
 | benches/ | ngspice decks, one per bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the benches' measurements (against behavioural stand-ins in tests/cases), of the rnet script, the mismatch freezer, the kit-rule measurement and the layout netlist scripts; tests/faults holds the planted faults (one in tz, one in the layout) |
+| tests/ | pytest tests of the benches' measurements (against behavioural stand-ins in tests/cases), of the rnet script, the mismatch freezer, the kit-rule measurement and the layout netlist scripts; tests/faults holds the planted faults (a mirror gate label in tz, the switched Cz drawn at twice its side in zcomp, and a well tie in the layout); tests/test_model.py and tests/test_plots.py test the model and the datasheet script |
 | review/ | design-review and crossing configurations, their decks and their recorded tables |
-| doc/ | design review table, the design failures met, the core layout picture |
+| doc/ | the datasheet (datasheet.rst, its generated table and plots, plots.py), design review table, the design failures met, the core layout picture |
+| model/ | the behavioural model (posnull_model.py) and the model bench that builds it from block decks at each corner (bench.py) |
+| spice/inamp.spice, benches/inamp*.sp | the instrumentation amplifier draft and its benches, not in the sign-off yet (see the pending list) |
