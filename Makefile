@@ -1,5 +1,5 @@
 # posnull build and verification
-CELLS := bias ibuf tz zcomp obuf cmp integ gsw
+CELLS := bias ibuf tz zcomp zpair obuf cmp integ gsw
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/posnull.toml
 BENCH ?= func

@@ -15,7 +15,7 @@ rref ref_src ref 1
 vg10 g10 0 {vdd}
 vg50 g50 0 0
 cload out 0 2p
-xamp vdd 0 inp ref out ibias g10 g50 sen posnull
+xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull
 
 * gain 100 beside it
 rinp100 inp_src inp100 1k
@@ -24,7 +24,7 @@ ibias100 vdd ibias100 20u
 rbias100 vdd ibias100 10meg
 vlow low 0 0
 cload100 out100 0 2p
-xamp100 vdd 0 inp100 ref100 out100 ibias100 low low sen posnull
+xamp100 vdd 0 inp100 ref100 out100 ibias100 low low sen z_amp100 posnull
 
 * gain 50
 rinp50 inp_src inp50 1k
@@ -32,7 +32,7 @@ rref50 ref_src ref50 1
 ibias50 vdd ibias50 20u
 rbias50 vdd ibias50 10meg
 cload50 out50 0 2p
-xamp50 vdd 0 inp50 ref50 out50 ibias50 low g10 sen posnull
+xamp50 vdd 0 inp50 ref50 out50 ibias50 low g10 sen z_amp50 posnull
 
 * gain 10 with SEN low, on its own input so that the nulling loop can move it (see offset.sp)
 vinpo inpo_src 0 dc {vdd/2} ac 1
@@ -41,7 +41,7 @@ rrefo ref_src refo 1
 ibiaso vdd ibiaso 20u
 rbiaso vdd ibiaso 10meg
 cloado outo 0 2p
-xoff vdd 0 inpo refo outo ibiaso g10 g50 low posnull
+xoff vdd 0 inpo refo outo ibiaso g10 g50 low z_off posnull
 vnull null_on 0 1
 bnull inpo 0 i = v(null_on)*200u*tanh(100*(v(outo) - v(refo)))
 

@@ -15,7 +15,7 @@ rrefl refl_src refl 1
 ibiasl vdd ibiasl 20u
 rbiasl vdd ibiasl 10meg
 cloadl outl 0 2p
-xlow vdd 0 inl refl outl ibiasl g10 g50 sen posnull
+xlow vdd 0 inl refl outl ibiasl g10 g50 sen z_low posnull
 
 vinm inm_src 0 dc {vdd/2} ac 1
 vrefm refm_src 0 {vdd/2}
@@ -24,7 +24,7 @@ rrefm refm_src refm 1
 ibiasm vdd ibiasm 20u
 rbiasm vdd ibiasm 10meg
 cloadm outm 0 2p
-xmid vdd 0 inm refm outm ibiasm g10 g50 sen posnull
+xmid vdd 0 inm refm outm ibiasm g10 g50 sen z_mid posnull
 
 vinh inh_src 0 dc {vdd/2+0.2} ac 1
 vrefh refh_src 0 {vdd/2+0.2}
@@ -33,7 +33,7 @@ rrefh refh_src refh 1
 ibiash vdd ibiash 20u
 rbiash vdd ibiash 10meg
 cloadh outh 0 2p
-xhigh vdd 0 inh refh outh ibiash g10 g50 sen posnull
+xhigh vdd 0 inh refh outh ibiash g10 g50 sen z_high posnull
 
 * 40 mV step centred on REF, 5 ns edge, from a settled operating point
 vins ins_src 0 pwl 0 {vdd/2-0.02} 1u {vdd/2-0.02} 1.005u {vdd/2+0.02}
@@ -43,7 +43,7 @@ rrefs refs_src refs 1
 ibiass vdd ibiass 20u
 rbiass vdd ibiass 10meg
 cloads outs 0 2p
-xstep vdd 0 ins refs outs ibiass g10 g50 sen posnull
+xstep vdd 0 ins refs outs ibiass g10 g50 sen z_step posnull
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ rref ref_src ref 1
 ibias vdd ibias pwl 0 0 1u 20u
 rbias vdd ibias 10meg
 cload out 0 2p
-xamp vdd 0 inp ref out ibias g10 g50 sen posnull
+xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull
 
 * the same netlist with SEN low
 rinpo inp_src inpo 1k
@@ -24,7 +24,7 @@ rrefo ref_src refo 1
 ibiaso vdd ibiaso pwl 0 0 1u 20u
 rbiaso vdd ibiaso 10meg
 cloado outo 0 2p
-xopen vdd 0 inpo refo outo ibiaso g10 g50 g50 posnull
+xopen vdd 0 inpo refo outo ibiaso g10 g50 g50 z_open posnull
 
 .control
 set num_threads=1

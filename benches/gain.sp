@@ -14,7 +14,7 @@ vg10 g10 0 {vdd}
 vg50 g50 0 0
 vsen sen 0 {vdd}
 cload out 0 2p
-xamp vdd 0 inp ref out ibias g10 g50 sen posnull
+xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull
 
 * gain 50 beside it, with a smaller step to stay in range
 vinp50 inp50_src 0 {vdd/2}
@@ -26,7 +26,7 @@ rbias50 vdd ibias50 10meg
 vg10b g10b 0 0
 vg50b g50b 0 {vdd}
 cload50 out50 0 2p
-xamp50 vdd 0 inp50 ref50 out50 ibias50 g10b g50b sen posnull
+xamp50 vdd 0 inp50 ref50 out50 ibias50 g10b g50b sen z_amp50 posnull
 
 * bench nulling loop on the gain-10 amplifier, off while vnull is 0 (see offset.sp)
 vnull null_on 0 0

@@ -22,20 +22,23 @@ xamp vdd 0 inp inm outp outm ibp ibm high low sen inamp
 .control
 set num_threads=1
 
-* operating point from a 100 us transient, as in inamp.sp
+* Operating point from a 100 us transient, as in inamp.sp. keepopinfo leaves it beside the AC
+* results, so that one transient serves both.
 optran 0 0 0 1u 100u 0
-op
-let vos_mv = 1000*(v(outp) - v(outm))/10
-let cm_out_mv = 1000*((v(outp) + v(outm))/2 - v(cm))
-print vos_mv cm_out_mv
+option keepopinfo
+ac dec 3 1k 1meg
 
 * differential output per common-mode input, referred to the input through the nominal gain
-ac dec 3 1k 1meg
 let cm_dm_db = vdb(outp, outm)
 meas ac cm_dm_1k_db find cm_dm_db at=1k
 meas ac cm_dm_1m_db find cm_dm_db at=1meg
 let cmrr_1k_db = 20 - cm_dm_1k_db
 let cmrr_1m_db = 20 - cm_dm_1m_db
 print cmrr_1k_db cmrr_1m_db
+
+setplot op1
+let vos_mv = 1000*(v(outp) - v(outm))/10
+let cm_out_mv = 1000*((v(outp) + v(outm))/2 - v(cm))
+print vos_mv cm_out_mv
 .endc
 .end

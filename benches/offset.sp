@@ -13,7 +13,7 @@ vg10 g10 0 {vdd}
 vg50 g50 0 0
 vsen sen 0 {vdd}
 cload out 0 2p
-xamp vdd 0 inp ref out ibias g10 g50 sen posnull
+xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull
 
 * Bench nulling loop, off while vnull is 0. It moves INP until OUT sits within a few millivolts of
 * REF, so that the raw offset with SEN low is read in the linear range even where it would clip the

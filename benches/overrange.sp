@@ -17,7 +17,7 @@ rref1 ref_src ref1 1
 ibias1 vdd ibias1 20u
 rbias1 vdd ibias1 10meg
 cload1 out1 0 2p
-xamp1 vdd 0 in1 ref1 out1 ibias1 high low sen posnull
+xamp1 vdd 0 in1 ref1 out1 ibias1 high low sen z_amp1 posnull
 
 * gain 10 under the bottom
 vin2 in2_src 0 pwl 0 {vdd/2} 2u {vdd/2} 2.01u {vdd/2-0.21} 12u {vdd/2-0.21} 12.01u {vdd/2}
@@ -26,7 +26,7 @@ rref2 ref_src ref2 1
 ibias2 vdd ibias2 20u
 rbias2 vdd ibias2 10meg
 cload2 out2 0 2p
-xamp2 vdd 0 in2 ref2 out2 ibias2 high low sen posnull
+xamp2 vdd 0 in2 ref2 out2 ibias2 high low sen z_amp2 posnull
 
 * gain 100 over the top
 vin3 in3_src 0 pwl 0 {vdd/2} 2u {vdd/2} 2.01u {vdd/2+0.11} 12u {vdd/2+0.11} 12.01u {vdd/2}
@@ -35,7 +35,7 @@ rref3 ref_src ref3 1
 ibias3 vdd ibias3 20u
 rbias3 vdd ibias3 10meg
 cload3 out3 0 2p
-xamp3 vdd 0 in3 ref3 out3 ibias3 low low sen posnull
+xamp3 vdd 0 in3 ref3 out3 ibias3 low low sen z_amp3 posnull
 
 * gain 100 under the bottom
 vin4 in4_src 0 pwl 0 {vdd/2} 2u {vdd/2} 2.01u {vdd/2-0.11} 12u {vdd/2-0.11} 12.01u {vdd/2}
@@ -44,7 +44,7 @@ rref4 ref_src ref4 1
 ibias4 vdd ibias4 20u
 rbias4 vdd ibias4 10meg
 cload4 out4 0 2p
-xamp4 vdd 0 in4 ref4 out4 ibias4 low low sen posnull
+xamp4 vdd 0 in4 ref4 out4 ibias4 low low sen z_amp4 posnull
 
 .control
 set num_threads=1

@@ -17,14 +17,14 @@ rref ref_src ref 1
 ibias vdd ibias 20u
 rbias vdd ibias 10meg
 vg10 g10 0 {vdd}
-xamp vdd 0 inp ref out ibias g10 g50 g10 posnull
+xamp vdd 0 inp ref out ibias g10 g50 g10 z_amp posnull
 
 rinq inq_src inq 1k
 rrefr ref_src refr 1
 ibiasr vddr ibiasr 20u
 rbiasr vddr ibiasr 10meg
 vg10r g10r 0 {vdd}
-xampr vddr 0 inq refr outr ibiasr g10r g50 g10r posnull
+xampr vddr 0 inq refr outr ibiasr g10r g50 g10r z_ampr posnull
 
 * the same pair with SEN low, each on its own input for the nulling loop (see offset.sp)
 vlow low 0 0
@@ -35,7 +35,7 @@ rrefo ref_src refo 1
 ibiaso vdd ibiaso 20u
 rbiaso vdd ibiaso 10meg
 cloado outo 0 2p
-xoff vdd 0 inpo refo outo ibiaso g10 g50 low posnull
+xoff vdd 0 inpo refo outo ibiaso g10 g50 low z_off posnull
 bnull inpo 0 i = v(null_on)*200u*tanh(100*(v(outo) - v(refo)))
 
 vinqo inqo_src 0 dc {vdd/2}
@@ -44,7 +44,7 @@ rrefro ref_src refro 1
 ibiasro vddr ibiasro 20u
 rbiasro vddr ibiasro 10meg
 cloadro outro 0 2p
-xoffr vddr 0 inqo refro outro ibiasro g10r g50 low posnull
+xoffr vddr 0 inqo refro outro ibiasro g10r g50 low z_offr posnull
 bnullr inqo 0 i = v(null_on)*200u*tanh(100*(v(outro) - v(refro)))
 
 .control

@@ -14,7 +14,7 @@ vg10 g10 0 pwl 0 0 1u {vdd}
 vg50 g50 0 0
 vsen sen 0 pwl 0 0 1u {vdd}
 cload out 0 2p
-xamp vdd 0 inp ref out ibias g10 g50 sen posnull
+xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull
 
 .control
 set num_threads=1

@@ -30,6 +30,8 @@ Pins
      - gain select at CMOS levels, see the table below
    * - SEN
      - servo enable. High closes the offset loop. Low shorts the integrating capacitor, which holds the correction at zero, so the cell runs as an uncompensated amplifier. A rising edge restarts the loop from a discharged integrator.
+   * - Z
+     - compensation node, brought out for the instrumentation amplifier's zpair network. Leave it open in single use. Any capacitance or resistance on it is part of the loop and changes bandwidth and peaking.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +219,7 @@ Give REF a low-impedance source, because R1's current flows in it. At gain 10 an
 Instrumentation amplifier
 -------------------------
 
-Two posnull cells with their REF pins joined form the first stage of an instrumentation amplifier (``spice/inamp.spice``): the two R1 resistors become a 2 kohm gain resistor, the differential gain is G and the common mode passes at unity, for a differential ADC. It is not released. With nothing at the joined REF node, no current flows in R1 in common mode, so each amplifier's loop crosses over higher, and each output peaks 3.4 to 7.9 dB in common mode at gains 10, 50 and 100 (signoff sim of ``benches/inamp.sp`` at the five corners, core extracted, not part of the CI sign-off). The open items are in ``signoff/pending``.
+Two posnull cells with their REF pins joined form the first stage of an instrumentation amplifier (``spice/inamp.spice``). The two R1 resistors become a 2 kohm gain resistor, the differential gain is G and the common mode passes at unity, for a differential ADC. In common mode R1 carries no current, so each loop runs about 1.5 times faster than in a single posnull. Each cell's Z pin therefore carries zpair (10 kohm in series with 0.35 pF), which keeps the common-mode peaking and step within their rows at every corner and gain and halves the differential bandwidth. Its pins, benches and the networks that were tried are in ``doc/inamp.rst``. Its rows (names starting with ``inamp_``) are in the table above, from the same sign-off run.
 
 Making the figures
 ------------------

@@ -111,8 +111,8 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
    * - F7
      - Common-mode peaking of the instrumentation amplifier.
      - serious
-     - Open. The instrumentation amplifier is drafted (``spice/inamp.spice``) with nothing at the joined REF node, and its common-mode loop peaks at every gain. The switched Cz that lets gain 100 reach its bandwidth makes the common-mode loop of gains 50 and 100 worse, so the compensation for this use has to sit at the joined REF node or in the gains offered. It is on the pending list.
-     - ``benches/inamp.sp`` and ``benches/inamp_step.sp`` by signoff sim at the five corners, core extracted, not part of the CI sign-off: common-mode peaking 3.4 to 5.9 dB at gain 10, 4.2 to 7.1 dB at gain 50, 5.7 to 7.9 dB at gain 100 (worst ff_hot), step overshoot 65 to 95 %.
+     - posnull brings its Z node out as a pin, left open in single use, and the instrumentation amplifier places zpair (10 kohm and 0.35 pF in series) on each half's Z pin at every gain. The single amplifier's netlist and rows are unchanged. Networks outside posnull (a capacitor at the joined REF node, series resistors at the outputs) were tried first and did not help (``doc/inamp.rst``).
+     - ``inamp`` and ``inamp_step`` benches, rows inamp_cm_peak_g10, _g50, _g100 and inamp_cm_step at the five corners, core extracted: common-mode peaking at most 0.18 dB (ff_hot, gain 10) and step overshoot at most 7.8 % (ff_hot, gain 10) in ``signoff sim`` runs before the rows were added. The CI figures are in the README.
    * - F8
      - Noise work after drawing would redo the core's layout.
      - minor

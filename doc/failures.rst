@@ -98,6 +98,11 @@ Gain-100 bandwidth held back by the gain-10 capacitor
 
 With one 0.38 pF Cz for every gain, gain 100 reached 2.13 MHz at sf_hot against the 5 MHz stretch row. The gain-100 loop sees about ten times the feedback resistance of gain 10, so it keeps its margin with far less capacitance. The compensation moved out of tz into its own cell, zcomp: 0.12 pF at every gain and 0.25 pF more switched in by G10. The first cut gave each capacitor its own 7 kohm lead resistor, which moved the lead zero up and raised the gain-10 peaking at ff_hot from 0.42 to 0.95 dB (ac bench, signoff sim, core extracted). One lead resistor now sits ahead of both capacitors, and the peaking is back to 0.51 dB. Gain 50 also runs on the small capacitor (0.20 dB of peaking at ff_hot), so the switch follows G10 alone, and a small PMOS ties the switched capacitor's bottom plate to its top plate at gains 50 and 100 so that no node floats. bw_g100 is now 6.70 MHz at ss_cold.
 
+Instrumentation amplifier ringing in common mode
+------------------------------------------------
+
+The first instrumentation amplifier joined the REF pins of two posnull cells and added nothing else. Each output peaked 3.4 to 7.9 dB in common mode and a 40 mV common-mode step overshot by 65 to 95 % (``inamp`` and ``inamp_step`` benches, five corners, core extracted), because in common mode R1 carries no current and each loop sees R2 + Rinv instead of R2 + G Rinv (review F7). A capacitor at the joined REF node, a series resistor at each output and other networks outside posnull did not help (``doc/inamp.rst``). posnull now brings its Z node out as a pin, and the instrumentation amplifier places zpair there. With 0.3 pF in zpair the common-mode peaking was at most 0.50 dB, but the step still overshot 11.1 % at ff_hot and gain 10, so zpair has 0.35 pF (7.8 %).
+
 Noise at 1 MHz above its stretch row
 ------------------------------------
 

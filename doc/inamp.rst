@@ -3,7 +3,7 @@ Instrumentation amplifier
 
 ``inamp`` (``spice/inamp.spice``) is the classical first stage of an instrumentation amplifier built from two posnull amplifiers. Their REF pins are joined inside the cell at the node RG, so the two 1 kohm R1 resistors in series become a 2 kohm gain resistor. A differential input leaves RG still, and each half then works at its usual gain G = 1 + R2/R1 (10, 50 or 100). A common-mode input moves both INN nodes together, no current flows in R1, and the common mode passes to both outputs at unity. The output is differential, for a differential ADC, and its common-mode level follows the input.
 
-Each half is a complete posnull with its own offset servo, so the differential offset is the difference of two servo residuals and needs no trim. Each half also keeps its own bias input, because every posnull is specified at 20 uA into IBIAS.
+Each half is a complete posnull with its own offset servo, so the differential offset is the difference of two servo residuals and needs no trim. Each half also keeps its own bias input, because every posnull is specified at 20 uA into IBIAS. Each half's Z pin carries a zpair cell (``cells/zpair.sch``), 10 kohm of rppd in series with a 0.35 pF MIM capacitor to VSS, for the common-mode loop described below.
 
 Pins
 ----
@@ -27,7 +27,7 @@ Pins
    * - SEN
      - servo enable for both halves, as for posnull
 
-RG is an inner net (``xinamp.rg`` in a testbench). It must stay unloaded, for the reasons below.
+RG is an inner net (``xinamp.rg`` in a testbench). It must stay unloaded, because any current in it flows through R2 as well and shows up in the common-mode gain.
 
 Common-mode loop
 ----------------
@@ -41,7 +41,7 @@ The loop of a current-feedback amplifier crosses over near A K / (2 pi Cz (R2 + 
      - R2 + G Rinv
      - R2 + Rinv
      - ratio
-     - Cz
+     - Cz in zcomp
    * - 10
      - 14.4 kohm
      - 9.5 kohm
@@ -58,17 +58,48 @@ The loop of a current-feedback amplifier crosses over near A K / (2 pi Cz (R2 + 
      - 1.54
      - 0.12 pF
 
-Gains 50 and 100 keep their margin in a single posnull with the small Cz, but they have little to spare, and in common mode they peak more than gain 10 (table below). So offering fewer gains does not help. Every gain peaks by more than 3 dB at every corner.
+With nothing added, each output peaked 3.4 to 5.9 dB in common mode at gain 10, 4.2 to 7.1 dB at gain 50 and 5.7 to 7.9 dB at gain 100 (worst at ff_hot), and a 40 mV common-mode step overshot by 65 to 95 %. Gains 50 and 100 peak more than gain 10, so offering fewer gains does not help.
 
-We looked at three networks that fit in ``spice/inamp.spice`` without touching posnull. All figures in this list come from one-off ngspice runs of the common-mode half circuit (one posnull with REF left open, 2 pF on OUT) with the core extracted and the other blocks from their sheets. They are not kept as benches.
+Three networks that fit outside posnull were tried first, on the common-mode half circuit (one posnull with REF left open, 2 pF on OUT) at ff_hot. None was kept.
 
-- A capacitor C from RG to VSS. Above 1/(pi R1 C) it lets R1 carry common-mode current, so N rises towards G and the loop slows down. The same current flows through R2, though, and the common-mode gain of each output is N as well. Near crossover, where the loop needs N close to G, the common-mode gain is close to G too. With 20 pF at gain 10 the common-mode response rose to 21.6 dB above its value at 1 kHz at 28 MHz (ff_hot), and a common-mode step on the inputs would show up G times larger on each output. This trades a ringing loop for a common-mode gain of G at high frequency, so we did not place it.
-- A series resistor between each posnull output and its pin, which keeps the 2 pF out of the loop. At gain 10 and ff_hot the common-mode peaking went from 5.9 dB to 5.8 dB with 100 ohm and to 5.3 dB with 300 ohm.
+- A capacitor from RG to VSS. Above 1/(pi R1 C) it lets R1 carry common-mode current, so N rises towards G and the loop slows down. The same current flows through R2, though, and the common-mode gain of each output rises with N. With 20 pF at gain 10 the common-mode response rose 21.6 dB above its 1 kHz value at 28 MHz. A common-mode step on the inputs would show up G times larger on each output.
+- A series resistor between each posnull output and its pin, which keeps the 2 pF out of the loop. At gain 10 the common-mode peaking went from 5.9 dB to 5.8 dB with 100 ohm and to 5.3 dB with 300 ohm.
 - Any other symmetric network outside the two cells loads the differential mode at least as much as the common mode, because only RG tells the two modes apart.
 
-What does work is more compensation at Z in each half, and Z is inside posnull. With an ideal 0.25 pF behind 7 kohm added at Z, always in, the common-mode peaking at ff_hot fell to 0.97, 0.00 and 0.04 dB at gains 10, 50 and 100 (0.34, 0.00 and 0.00 dB at fs_cold). The differential bandwidth at ss_cold fell from 34.2 to 17.6 MHz at gain 10, from 13.0 to 4.9 MHz at gain 50 and from 6.7 to 2.4 MHz at gain 100. A smaller addition (0.15 pF behind 10 kohm) keeps 21.6 MHz at gain 10 but leaves 2.3 dB of common-mode peaking. Either way it needs a posnull with another Z network, which this cell does not have.
+What works is more compensation at Z, which is inside posnull. posnull therefore brings Z out as a pin. A single posnull leaves it open and is exactly the amplifier that its own rows judge. The instrumentation amplifier places zpair on it, always in, at every gain. Its values come from a sweep on the common-mode and differential half circuits (REF held through 1e6 H for the common mode, so that Newton iteration converges, and through 1 ohm for the differential mode), with an ideal resistor and capacitor, core extracted and the other blocks from their sheets, at ff_hot for the peaking and ss_cold for the bandwidth:
 
-The cell therefore holds the two posnull amplifiers and nothing else, and it offers gains 10, 50 and 100. The common-mode peaking and step rows are not met and stand in ``signoff/pending``. The differential figures are those of a single posnull, because in differential mode each half sees exactly what a single amplifier sees.
+.. list-table::
+   :header-rows: 1
+
+   * - network at Z
+     - common-mode peaking at 10, 50, 100 (ff_hot)
+     - differential bandwidth at 10 (ss_cold)
+   * - none
+     - 6.4, 8.1, 8.9 dB
+     - 34.2 MHz (a single posnull, ``ac`` bench)
+   * - 7 kohm, 0.25 pF
+     - 1.17, 0.16, 0.75 dB
+     - 17.6 MHz
+   * - 2 kohm, 0.3 pF
+     - 1.24, 0.00, 0.04 dB
+     - 17.1 MHz
+   * - 7 kohm, 0.3 pF
+     - 0.61, 0.00, 0.00 dB
+     - 16.0 MHz
+   * - 12 kohm, 0.3 pF
+     - 0.33, 0.00, 0.00 dB
+     - 15.4 MHz
+   * - 20 kohm, 0.25 pF
+     - 1.43, 0.38, 0.59 dB
+     - 16.5 MHz
+   * - 10 kohm, 0.3 pF
+     - 0.40, 0.00, 0.00 dB
+     - 15.6 MHz
+   * - 10 kohm, 0.35 pF
+     - 0.02, 0.00, 0.00 dB
+     - 14.2 MHz
+
+Below about 7 kohm the network damps the loop less, and above about 15 kohm it acts as a bare resistor near crossover. The 0.3 pF version met the peaking row on the whole instrumentation amplifier, but a 40 mV common-mode step overshot by 11.1 % at ff_hot and gain 10, so the drawn value is 0.35 pF. The differential bandwidth falls to about half that of a single posnull, because the same network slows both modes. The instrumentation amplifier's bandwidth row asks for at least 10 MHz at gain 10 for that reason.
 
 Testbenches
 -----------
@@ -84,75 +115,17 @@ Every bench drives each input through 1 kohm, feeds each bias pin from a 20 uA s
    * - ``benches/inamp.sp``
      - small-signal differential gain at 1 Hz (the DC gain, held by the servo), -3 dB bandwidth of OUTP - OUTM against 1 kHz, and the common-mode response of each output above its 1 kHz value, at gains 10, 50 and 100
    * - ``benches/inamp_match.sp``
-     - differential offset at the operating point, referred to the input through 10, and common-mode rejection at 1 kHz and 1 MHz, 20 dB (the nominal gain) less OUTP - OUTM per volt of common-mode input, at gain 10
+     - differential offset at the operating point, referred to the input through 10, and common-mode rejection at 1 kHz and 1 MHz, 20 dB (the nominal gain) less OUTP - OUTM per volt of common-mode input, at gain 10, 30 mismatch samples at each corner
    * - ``benches/inamp_range.sp``
      - incremental differential gain while the common mode ramps 1 V up and 1 V down from vdd/2 in 50 us, and the two points where it first leaves 1 % of 10
    * - ``benches/inamp_step.sp``
      - overshoot of each output after a 40 mV common-mode step with a 5 ns edge, at gains 10, 50 and 100
 
-Newton iteration does not find the operating point with the REF pins joined. Each analysis therefore starts from a 100 us transient (``optran`` in the decks), by which time the servo has settled. On one mismatch sample at tt a 200 us transient moved the offset by 1.8 uV.
+Newton iteration does not find the operating point with the REF pins joined and the servo closed. It does with SEN low, or with REF held, so the integrator with no fixed REF is what defeats it. Each analysis therefore starts from a 100 us transient (``optran`` in the decks), by which time the servo has settled. On one mismatch sample at tt a 200 us transient moved the offset by 1.8 uV, and a 20 us one by 7.5 uV. The transient costs about 15 s a sample, so ``inamp_match`` sets ``keepopinfo`` and takes the offset from the operating point that its AC analysis leaves behind, instead of solving it twice.
 
 Results
 -------
 
-The figures come from ``signoff sim`` runs of the four benches at each corner, the offset and rejection with 30 mismatch samples at each, before the rows were added to ``signoff/posnull.toml``. The core is extracted from its layout and the other blocks are simulated from their sheets (signoff prints this as "on the schematic"). The table will be refreshed from the CI run.
+The rows are in ``signoff/posnull.toml`` (names starting with ``inamp_``) and are judged in every sign-off run, with the core extracted from its layout and the other blocks simulated from their sheets. Their figures are in the README and in the datasheet's table.
 
-.. list-table:: Differential figures
-   :header-rows: 1
-
-   * - corner
-     - offset, mean -/+ 3 sigma
-     - gain error at 10
-     - bandwidth at 10, 50, 100
-     - CMRR at 1 kHz, least sample
-     - CMRR at 1 MHz, least sample
-     - common-mode range around vdd/2
-   * - limit
-     - within 4 mV
-     - within 1.5 %
-     - at least 20 MHz at 10
-     - at least 60 dB
-     - at least 40 dB
-     - beyond -/+ 0.2 V
-MATCH_AND_RANGE_ROWS
-
-.. list-table:: Common-mode figures, worse of the two outputs
-   :header-rows: 1
-
-   * - corner
-     - peaking at 10
-     - peaking at 50
-     - peaking at 100
-     - overshoot of a 40 mV step at 10, 50, 100
-   * - limit
-     - at most 1 dB
-     - at most 1 dB
-     - at most 1 dB
-     - at most 10 %
-   * - tt
-     - 3.97 dB
-     - 5.45 dB
-     - 6.74 dB
-     - 32.6, 61.0, 79.0 %
-   * - ss_cold
-     - 4.09 dB
-     - 4.15 dB
-     - 5.73 dB
-     - 20.6, 46.1, 65.4 %
-   * - ff_hot
-     - 5.91 dB
-     - 7.15 dB
-     - 7.95 dB
-     - 46.6, 77.5, 94.8 %
-   * - sf_hot
-     - 3.42 dB
-     - 4.62 dB
-     - 5.94 dB
-     - 26.3, 52.3, 68.4 %
-   * - fs_cold
-     - 5.22 dB
-     - 6.77 dB
-     - 7.78 dB
-     - 42.4, 74.7, 92.3 %
-
-Every common-mode figure misses its limit at every corner, as the analysis above expects.
+Before the rows were added, ``signoff sim`` runs with 0.35 pF in zpair gave, at the worst corner: offset 3 sigma -1.35 to +2.37 mV (ss_cold), common-mode rejection at least 89.1 dB at 1 kHz (sf_hot) and 64.8 dB at 1 MHz (ss_cold) over 30 samples at each corner, common-mode peaking 0.18 dB (ff_hot, gain 10), step overshoot 7.8 % (ff_hot, gain 10) and differential bandwidth at gain 10 of 13.1 MHz (sf_hot). At gains 50 and 100 the differential bandwidth is 3.4 and 1.7 MHz at sf_hot.

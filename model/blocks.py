@@ -265,7 +265,7 @@ def amp_deck(header, netlist, vdd):
               "vdd vdd 0 {vdd}", "vinp inp_src 0 dc {vdd/2} ac 1", "rinp inp_src inp 1k",
               "vref ref_src 0 {vdd/2}", "rref ref_src ref 1", "ibias vdd ibias 20u",
               "rbias vdd ibias 10meg", "vsen sen 0 {vdd}", "vg10 g10 0 {vdd}", "vg50 g50 0 0",
-              "cload out 0 2p", "xamp vdd 0 inp ref out ibias g10 g50 sen posnull", ""]
+              "cload out 0 2p", "xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull", ""]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
               "ac dec 40 100 1g", "let g10_db = vdb(out)", "meas ac ref_db find g10_db at=1k",
               "let corner_db = ref_db - 3", "meas ac bw when g10_db=corner_db fall=last",

@@ -14,7 +14,7 @@ rref ref_src ref 1
 ibias vdd ibias 20u
 rbias vdd ibias 10meg
 cload out 0 2p
-xamp vdd 0 inp ref out ibias g10 g50 sen posnull
+xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull
 
 .control
 set num_threads=1

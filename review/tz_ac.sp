@@ -18,7 +18,7 @@ vg10 g10 0 {vdd}
 vg50 g50 0 0
 vsen sen 0 {vdd}
 cload out 0 2p
-xamp vdd 0 inp ref out ibiasa g10 g50 sen posnull
+xamp vdd 0 inp ref out ibiasa g10 g50 sen z_amp posnull
 
 * PMOS mirror: AC current out of DP, DN fed with DC only
 idp dp 0 dc 105u ac 1

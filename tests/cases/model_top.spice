@@ -1,5 +1,5 @@
 * posnull top level as the model's placer reads it (a test input)
-.subckt posnull VDD VSS INP REF OUT IBIAS G10 G50 SEN
+.subckt posnull VDD VSS INP REF OUT IBIAS G10 G50 SEN Z
 xbias VDD VSS IBIAS PB PCAS NCAS VM bias
 xcore VDD VSS INP INN DP DN VM SEN SH SL PB IBIAS VC VC core
 xtz VDD VSS DP DN Z PCAS NCAS tz

@@ -10,7 +10,7 @@
 .param tail_a=0 tail_tau=1u cm_pole_hz=10g cm_slope=0 clip_high=1k clip_low=1k
 .param wind_up=0 wind_down=0 wind_tau=1u
 
-.subckt posnull VDD VSS INP REF OUT IBIAS G10 G50 SEN
+.subckt posnull VDD VSS INP REF OUT IBIAS G10 G50 SEN Z
 rbias IBIAS VSS 10k
 rload VDD VSS {3.3/idd}
 

@@ -14,10 +14,11 @@ bselect sel 0 v = v(G10) > 0.5*v(VDD) ? 1 : (v(G50) > 0.5*v(VDD) ? 2 : 3)
 bgain gain 0 v = v(sel) < 1.5 ? 10*(1+gain_error_10) : (v(sel) < 2.5 ? 50*(1+gain_error_50) : 100*(1+gain_error_100))
 
 * The differential gain falls off beyond the common-mode range: its error is exactly 1 % at
-* cm_high and cm_low volts from vdd/2 and grows tenfold every 46 mV beyond.
+* cm_high and cm_low volts from vdd/2 and grows tenfold every 46 mV beyond, up to 20 %, so that
+* the outputs stay bounded and the transient keeps its time step.
 bcm cm 0 v = (v(INP) + v(INM))/2
 bdev dev 0 v = v(cm) - 0.5*v(VDD)
-bfall fall 0 v = 0.01*exp(min((v(dev) - cm_high)/0.02, 30)) + 0.01*exp(min((cm_low - v(dev))/0.02, 30))
+bfall fall 0 v = 0.01*exp(min((v(dev) - cm_high)/0.02, 3)) + 0.01*exp(min((cm_low - v(dev))/0.02, 3))
 bdiff diff 0 v = v(gain)*(1 - v(fall))*(v(INP) - v(INM) + vos)
 
 * differential poles, one for each gain

@@ -4,7 +4,7 @@
 .param gain_error=0 gain_error_off=0 vos=0 vos_off=0 supply=0 supply_off=0
 .param pole_hz=30meg pole_50_hz=6meg pole_100_hz=3meg q=0.5 clip=1k idd=1m
 
-.subckt posnull VDD VSS INP REF OUT IBIAS G10 G50 SEN
+.subckt posnull VDD VSS INP REF OUT IBIAS G10 G50 SEN Z
 rbias IBIAS VSS 10k
 rload VDD VSS {3.3/idd}
 vvm vm VSS 1.2

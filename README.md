@@ -13,6 +13,7 @@ posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous of
  REF -- R1 1k -- INN -- 9k -- T9 -- 40k -- T49 -- 50k -- OUT      gsw (G10): T9 to OUT, gsw (G50): T49 to OUT
  bias: IBIAS reference, PB, NB, PCAS, NCAS and VM for every block
  zcomp: 7 kohm lead resistor from Z to 0.12 pF, and 0.25 pF more switched in by G10
+ Z is also a pin, left open in single use (zpair sits there in the instrumentation amplifier)
 ```
 
 ## Results
@@ -89,7 +90,7 @@ model/posnull_model.py describes posnull as a current-feedback loop: the closed-
 
 ## Instrumentation amplifier
 
-spice/inamp.spice joins the REF pins of two posnull amplifiers, so the two R1 resistors form a 2 kohm gain resistor, the differential gain is G and the common mode passes at unity. It is a draft and is not signed off: with nothing at the joined REF node, no current flows in R1 in common mode, each amplifier's loop crosses over higher, and each output peaks 3.4 to 7.9 dB in common mode (review F7, doc/design_review.rst). Its benches (benches/inamp*.sp) and the figures of their runs are given in the pending list.
+spice/inamp.spice joins the REF pins of two posnull amplifiers, so the two R1 resistors form a 2 kohm gain resistor, the differential gain is G and the common mode passes at unity, for a differential ADC. In common mode no current flows in R1, so each loop crosses over about 1.5 times higher than in a single posnull (review F7). Each amplifier's Z pin therefore carries zpair, 10 kohm in series with 0.35 pF, which holds the common-mode peaking under 1 dB and a common-mode step under 10 % overshoot at every corner and gain, at the cost of differential bandwidth (at least 10 MHz at gain 10, an own row). A single posnull leaves Z open and keeps all of its own margins. The rows, the networks that were tried and the results are in doc/inamp.rst.
 
 ## Pins
 
@@ -102,6 +103,7 @@ spice/inamp.spice joins the REF pins of two posnull amplifiers, so the two R1 re
 | IBIAS | bias current, 20 uA into the pin |
 | G10, G50 | gain select at CMOS levels: G10 high gives 10, else G50 high gives 50, else 100 |
 | SEN | servo enable: high closes the offset loop, low shorts the integrating capacitor (no correction); a rising edge restarts from a discharged integrator |
+| Z | compensation node, for the instrumentation amplifier's zpair network; leave it open in single use, because any load on it is part of the loop |
 
 No pin state opens the feedback loop.
 
@@ -126,7 +128,7 @@ The model checks gave, at tt on the sheets (`make checks`): drain junction capac
 
 | path | contents |
 |---|---|
-| cells/*.sch, *.sym | leaf cells as xschem sheets: bias, ibuf, tz, zcomp, obuf, cmp, integ, gsw |
+| cells/*.sch, *.sym | leaf cells as xschem sheets: bias, ibuf, tz, zcomp, zpair, obuf, cmp, integ, gsw |
 | cells/rnet.py, rnet.spice | feedback network, 100 rppd units typed out by the script |
 | spice/core.spice, posnull.spice | hand-written levels above the leaves |
 | layout/ | the core's layout script, its LVS netlist and wells scripts, the kit-rule measurement and the layout picture |
@@ -136,4 +138,4 @@ The model checks gave, at tt on the sheets (`make checks`): drain junction capac
 | review/ | design-review and crossing configurations, their decks and their recorded tables |
 | doc/ | the datasheet (datasheet.rst, its generated table and plots, plots.py), design review table, the design failures met, the core layout picture |
 | model/ | the behavioural model (posnull_model.py) and the model bench that builds it from block decks at each corner (bench.py) |
-| spice/inamp.spice, benches/inamp*.sp | the instrumentation amplifier draft and its benches, not in the sign-off yet (see the pending list) |
+| spice/inamp.spice, benches/inamp*.sp | the instrumentation amplifier and its benches (doc/inamp.rst) |
