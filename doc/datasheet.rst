@@ -31,7 +31,7 @@ Pins
    * - SEN
      - servo enable. High closes the offset loop. Low shorts the integrating capacitor, which holds the correction at zero, so the cell runs as an uncompensated amplifier. A rising edge restarts the loop from a discharged integrator.
    * - Z
-     - compensation node, brought out for the instrumentation amplifier's zpair network. Leave it open in single use. Any capacitance or resistance on it is part of the loop and changes bandwidth and peaking.
+     - compensation node, brought out for the instrumentation amplifier's zpair network. Leave it open in single use, with at most 100 fF of wiring on it. Capacitance on Z is part of the loop: at ss_cold 100 fF takes the gain-10 bandwidth from 34.1 to 26.0 MHz, and about 230 fF fails the 20 MHz row (signoff sim of a scratch ac deck, core extracted).
 
 .. list-table::
    :header-rows: 1

@@ -119,6 +119,38 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
      - The core's noise terms were left as the fast-path repairs set them, and the core was drawn after.
      - ``noise`` bench, core extracted: 15.5 to 18.4 nV/rtHz (sf_hot) against the 15 nV/rtHz stretch row. A .noise run with each device's share at sf_hot gives 14.4 nV to the drawn core and 10.2 nV to the tz mirrors, so even a noiseless tz leaves 15.3 nV. Three attempts in tz (``doc/failures.rst``) reached 17.5 nV only by giving up the common-mode range, and none was kept.
 
+Review of the Z pin and zpair
+-----------------------------
+
+Bringing Z out as a pin and placing zpair on it in the instrumentation amplifier changes the plan, so the change was reviewed in the same way, on its own description and the requirements. Runs are ``signoff sim`` runs of scratch decks (half circuits and the ``inamp`` bench), core extracted, other blocks from their sheets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - Z1
+     - zpair is in at every gain, so the instrumentation amplifier's differential bandwidth at gains 50 and 100 falls to about a quarter of a single posnull's (ff_hot, differential half circuit: 4.77 and 2.34 MHz against 17.6 and 9.16 MHz), and no row covered it.
+     - serious
+     - Rows inamp_bw_g50 (at least 2 MHz) and inamp_bw_g100 (at least 1 MHz), the gain-bandwidth product of the gain-10 row. The loss cannot be switched away, because without zpair the common-mode loop peaks 7.1 dB at gain 50 and 7.9 dB at gain 100 (ff_hot). A smaller network at gains 50 and 100 would gain about 30 % at most: 7 kohm and 0.25 pF gave 4.88 and 2.44 MHz at ss_cold, against 3.80 and 1.93 MHz with the drawn network, and less capacitance took the gain-100 peaking over 1 dB (0.2 pF behind 20 kohm: 1.67 dB).
+     - ``inamp`` bench at ss_cold: 3.50 MHz at gain 50, 1.78 MHz at gain 100. Rows inamp_bw_g50 and inamp_bw_g100 at the five corners.
+   * - Z2
+     - The Z pin has no load limit. Capacitance on Z lowers the gain-10 bandwidth of a single posnull at ss_cold from 34.1 MHz to 26.0 MHz with 100 fF and 21.1 MHz with 200 fF, and about 230 fF fails the 20 MHz row. Peaking only falls (0.50 dB at ff_hot with nothing, 0.03 dB with 200 fF).
+     - minor
+     - The pin tables give at most 100 fF on Z in single use. The benches leave Z open beside the 30 fF wire estimate that tz already places at Z.
+     - A scratch ``ac`` deck with a capacitor on Z at ss_cold and ff_hot.
+   * - Z3
+     - Notes in zpair and inamp still gave the 0.3 pF trial's values.
+     - minor
+     - Updated to the 0.35 pF network.
+     - Read, ``cells/zpair.sch`` and ``spice/inamp.spice``.
+
+These held: common-mode peaking at gain 10 at the supply crossings (0.21 dB at ff_hot and 3.0 V, 0.18 dB at ff_hot and 3.6 V, none at fs_cold and 3.0 V), differential peaking with zpair at gains 50 and 100 (at most 0.03 dB), a 200 mV common-mode step at ff_hot and gain 10 (4.6 % overshoot, against 5.2 % for 40 mV in the same deck), and the ``inamp_match`` operating point (a 400 us transient moved the offset by at most 1.8 uV on two samples at ss_cold, and the offset is read from the AC analysis's own operating point plot). A mismatch between the two zpair networks was estimated by hand only: 5 % at 1 MHz, where the common-mode loop has about 0.015 rad of phase, gives about 82 dB of rejection. The 30-sample rejection rows run on the kit's mismatch sections, which vary rppd and cap_cmim as well as the MOS devices.
+
 Headroom and conductance at ss_cold
 -----------------------------------
 

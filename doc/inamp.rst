@@ -99,7 +99,7 @@ What works is more compensation at Z, which is inside posnull. posnull therefore
      - 0.02, 0.00, 0.00 dB
      - 14.2 MHz
 
-Below about 7 kohm the network damps the loop less, and above about 15 kohm it acts as a bare resistor near crossover. The 0.3 pF version met the peaking row on the whole instrumentation amplifier, but a 40 mV common-mode step overshot by 11.1 % at ff_hot and gain 10, so the drawn value is 0.35 pF. The differential bandwidth falls to about half that of a single posnull, because the same network slows both modes. The instrumentation amplifier's bandwidth row asks for at least 10 MHz at gain 10 for that reason.
+Below about 7 kohm the network damps the loop less, and above about 15 kohm it acts as a bare resistor near crossover. The 0.3 pF version met the peaking row on the whole instrumentation amplifier, but a 40 mV common-mode step overshot by 11.1 % at ff_hot and gain 10, so the drawn value is 0.35 pF. The differential bandwidth at gain 10 falls to about half that of a single posnull, because the same network slows both modes. The instrumentation amplifier's bandwidth row asks for at least 10 MHz at gain 10 for that reason. At gains 50 and 100, where zcomp holds only 0.12 pF, zpair dominates Z and the bandwidth falls to about a quarter (3.8 and 1.9 MHz at ss_cold on the half circuit). Their rows ask for the same gain-bandwidth product as gain 10, at least 2 MHz and 1 MHz. A zpair switched down to 0.25 pF at gains 50 and 100 would give back about 30 % (4.9 and 2.4 MHz), and less than that takes the gain-100 common-mode peaking over 1 dB (1.67 dB with 0.2 pF behind 20 kohm), so zpair is not switched.
 
 Testbenches
 -----------

@@ -103,7 +103,7 @@ spice/inamp.spice joins the REF pins of two posnull amplifiers, so the two R1 re
 | IBIAS | bias current, 20 uA into the pin |
 | G10, G50 | gain select at CMOS levels: G10 high gives 10, else G50 high gives 50, else 100 |
 | SEN | servo enable: high closes the offset loop, low shorts the integrating capacitor (no correction); a rising edge restarts from a discharged integrator |
-| Z | compensation node, for the instrumentation amplifier's zpair network; leave it open in single use, because any load on it is part of the loop |
+| Z | compensation node, for the instrumentation amplifier's zpair network; leave it open in single use, with at most 100 fF of wiring, because any load on it is part of the loop |
 
 No pin state opens the feedback loop.
 
