@@ -112,7 +112,7 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
      - Common-mode peaking of the instrumentation amplifier.
      - serious
      - posnull brings its Z node out as a pin, left open in single use, and the instrumentation amplifier places zpair (10 kohm and 0.35 pF in series) on each half's Z pin at every gain. The single amplifier's netlist and rows are unchanged. Networks outside posnull (a capacitor at the joined REF node, series resistors at the outputs) were tried first and did not help (``doc/inamp.rst``).
-     - ``inamp`` and ``inamp_step`` benches, rows inamp_cm_peak_g10, _g50, _g100 and inamp_cm_step at the five corners, core extracted: common-mode peaking at most 0.18 dB (ff_hot, gain 10) and step overshoot at most 7.8 % (ff_hot, gain 10) in ``signoff sim`` runs before the rows were added. The CI figures are in the README.
+     - ``inamp`` and ``inamp_step`` benches, rows inamp_cm_peak_g10, _g50, _g100 and inamp_cm_step at the five corners, core extracted, CI sign-off run: common-mode peaking at most 0.18 dB (ff_hot, gain 10) and none at gains 50 and 100, step overshoot at most 7.8 % (ff_hot, gain 10), differential bandwidth at gain 10 at least 13.1 MHz (sf_hot).
    * - F8
      - Noise work after drawing would redo the core's layout.
      - minor

@@ -128,4 +128,4 @@ Results
 
 The rows are in ``signoff/posnull.toml`` (names starting with ``inamp_``) and are judged in every sign-off run, with the core extracted from its layout and the other blocks simulated from their sheets. Their figures are in the README and in the datasheet's table.
 
-Before the rows were added, ``signoff sim`` runs with 0.35 pF in zpair gave, at the worst corner: offset 3 sigma -1.35 to +2.37 mV (ss_cold), common-mode rejection at least 89.1 dB at 1 kHz (sf_hot) and 64.8 dB at 1 MHz (ss_cold) over 30 samples at each corner, common-mode peaking 0.18 dB (ff_hot, gain 10), step overshoot 7.8 % (ff_hot, gain 10) and differential bandwidth at gain 10 of 13.1 MHz (sf_hot). At gains 50 and 100 the differential bandwidth is 3.4 and 1.7 MHz at sf_hot.
+In the CI sign-off run every row is met at every corner. At the worst corner the offset is -2.52 to +2.66 mV (mean -/+ 3 sigma, ss_cold), the least common-mode rejection of 30 samples is 89.1 dB at 1 kHz (sf_hot) and 64.8 dB at 1 MHz (ss_cold), the gain error at 10 is 0.37 % (sf_hot), the differential bandwidth is 13.1, 3.40 and 1.71 MHz at gains 10, 50 and 100 (sf_hot), the common-mode peaking is 0.18 dB (ff_hot, gain 10) and none at gains 50 and 100, a 40 mV common-mode step overshoots 7.8 % (ff_hot, gain 10), and the input common-mode range is -0.33 to +0.26 V around vdd/2 (ss_cold). The README lists the rows with their benches.

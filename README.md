@@ -64,6 +64,25 @@ The same netlist runs with the servo on and off side by side in the func bench (
 
 The offset servo crosses over between 97 kHz (sf_hot) and 152 kHz (fs_cold) with 66 to 72 dB of loop gain at 10 Hz (benches/servo.sp).
 
+### Instrumentation amplifier rows
+
+Own rows of the instrumentation amplifier (doc/inamp.rst), from the same CI sign-off run, core extracted and the other blocks from their sheets. The offset and rejection rows take 30 mismatch samples at each corner.
+
+| row | limit | result | worst corner | bench |
+|---|---|---|---|---|
+| inamp_offset, mean plus and minus 3 sigma | within 4 mV | -2.52 to +2.66 mV | ss_cold | benches/inamp_match.sp |
+| inamp_cmrr_1k, least sample | at least 60 dB | 89.1 dB | sf_hot | benches/inamp_match.sp |
+| inamp_cmrr_1m, least sample | at least 40 dB | 64.8 dB | ss_cold | benches/inamp_match.sp |
+| inamp_gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | benches/inamp.sp |
+| inamp_bw, gain 10 | at least 10 MHz | 13.1 MHz | sf_hot | benches/inamp.sp |
+| inamp_bw_g50 | at least 2 MHz | 3.40 MHz | sf_hot | benches/inamp.sp |
+| inamp_bw_g100 | at least 1 MHz | 1.71 MHz | sf_hot | benches/inamp.sp |
+| inamp_cm_peak_g10, _g50, _g100 | at most 1 dB | 0.18, 0.00, 0.00 dB | ff_hot | benches/inamp.sp |
+| inamp_cm_step, 40 mV common-mode step | at most 10 % | 7.8 % | ff_hot | benches/inamp_step.sp |
+| inamp_cm_low and inamp_cm_high, input common-mode range around vdd/2 | beyond +/- 0.2 V | -0.33 and +0.26 V | ss_cold | benches/inamp_range.sp |
+
+signoff notes that every inamp bench reaches its operating point only through ngspice's transient fallback. The decks ask for it (a 100 us transient), because Newton iteration fails with the REF pins joined and the servo closed, and a 400 us transient moves the offset by less than 2 uV.
+
 ### Ranges
 
 The output range is where the incremental gain at gain 10 stays within 1 % of 10 with the servo closed (benches/swing.sp, REF at vdd/2). The input range at gain G is taken as the output range divided by G, so at gain 100 it is a tenth of the gain-10 figure below. The common-mode columns give the gain-10 bandwidth with REF and INP together at vdd/2 - 0.2 V, vdd/2 and vdd/2 + 0.2 V (benches/band.sp).
@@ -118,7 +137,7 @@ make test       # the project's own tests (pytest)
 
 Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest, numpy, scipy, matplotlib). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-CI (`.ci/run`) runs `make setup`, `make signoff`, `make datasheet` and `make test` in a fresh clone. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from that sign-off run (doc/plots.py). `make signoff` first draws and extracts the core (`make core-layout`: the GDS, its LVS netlist and the extracted netlist with the wells, all in build/). The whole CI run took 1690 s (28 minutes) on this 2-core machine, most of it the overload and band transients with the core extracted and the offset bench's 150 samples, each solved with SEN high and low.
+CI (`.ci/run`) runs `make setup`, `make signoff`, `make datasheet` and `make test` in a fresh clone. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from that sign-off run (doc/plots.py). `make signoff` first draws and extracts the core (`make core-layout`: the GDS, its LVS netlist and the extracted netlist with the wells, all in build/). The whole CI run took 2273 s (38 minutes) on this machine, most of it the overload, band and instrumentation-amplifier transients with the core extracted and the 150 samples each of the offset and inamp_match benches.
 
 While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise). `make review` runs the design-review rows of review/review.toml and review/review_r3.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (review/crossings.toml). Both copy signoff's table to review/results/ and are summarised in review/README.md and doc/design_review.rst. At the crossings every row holds except the plan's Z-mirror pole budget, which is on the pending list.
 
