@@ -60,13 +60,13 @@ The loop of a current-feedback amplifier crosses over near A K / (2 pi Cz (R2 + 
 
 With nothing added, each output peaked 3.4 to 5.9 dB in common mode at gain 10, 4.2 to 7.1 dB at gain 50 and 5.7 to 7.9 dB at gain 100 (worst at ff_hot), and a 40 mV common-mode step overshot by 65 to 95 %. Gains 50 and 100 peak more than gain 10, so offering fewer gains does not help.
 
-Three networks that fit outside posnull were tried first, on the common-mode half circuit (one posnull with REF left open, 2 pF on OUT) at ff_hot. None was kept.
+Networks that fit outside posnull were looked at first, on the common-mode half circuit (one posnull with REF left open, 2 pF on OUT) at ff_hot. None was kept.
 
 - A capacitor from RG to VSS. Above 1/(pi R1 C) it lets R1 carry common-mode current, so N rises towards G and the loop slows down. The same current flows through R2, though, and the common-mode gain of each output rises with N. With 20 pF at gain 10 the common-mode response rose 21.6 dB above its 1 kHz value at 28 MHz. A common-mode step on the inputs would show up G times larger on each output.
 - A series resistor between each posnull output and its pin, which keeps the 2 pF out of the loop. At gain 10 the common-mode peaking went from 5.9 dB to 5.8 dB with 100 ohm and to 5.3 dB with 300 ohm.
 - Any other symmetric network outside the two cells loads the differential mode at least as much as the common mode, because only RG tells the two modes apart.
 
-What works is more compensation at Z, which is inside posnull. posnull therefore brings Z out as a pin. A single posnull leaves it open and is exactly the amplifier that its own rows judge. The instrumentation amplifier places zpair on it, always in, at every gain. Its values come from a sweep on the common-mode and differential half circuits (REF held through 1e6 H for the common mode, so that Newton iteration converges, and through 1 ohm for the differential mode), with an ideal resistor and capacitor, core extracted and the other blocks from their sheets, at ff_hot for the peaking and ss_cold for the bandwidth:
+What works is more compensation at Z, which is inside posnull. posnull therefore brings Z out as a pin. A single posnull leaves it open and is exactly the amplifier that its own rows judge. The instrumentation amplifier places zpair on it, always in, at every gain. Its values come from a sweep on the common-mode and differential half circuits (REF held through 1e6 H and loaded with 50 fF for the common mode, so that Newton iteration converges, and through 1 ohm for the differential mode), with an ideal resistor and capacitor, core extracted and the other blocks from their sheets, at ff_hot for the peaking and ss_cold for the bandwidth:
 
 .. list-table::
    :header-rows: 1
