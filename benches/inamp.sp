@@ -115,7 +115,13 @@ meas ac cm100_max max cm100_db
 let cm_peak_g10_db = max(cp10_max - cp10_ref, cm10_max - cm10_ref)
 let cm_peak_g50_db = max(cp50_max - cp50_ref, cm50_max - cm50_ref)
 let cm_peak_g100_db = max(cp100_max - cp100_ref, cm100_max - cm100_ref)
-print cm_peak_g10_db cm_peak_g50_db cm_peak_g100_db
+* a peaking figure means nothing for an output that does not follow the common mode
+let cm_ref_db = max(abs(cp10_ref), max(abs(cm10_ref), max(abs(cp50_ref), max(abs(cm50_ref), max(abs(cp100_ref), abs(cm100_ref))))))
+if cm_ref_db > 1
+  echo "error: an output's common-mode gain at 1 kHz is more than 1 dB from unity"
+else
+  print cm_peak_g10_db cm_peak_g50_db cm_peak_g100_db
+end
 
 set wr_singlescale
 set wr_vecnames

@@ -113,7 +113,7 @@ Every bench drives each input through 1 kohm, feeds each bias pin from a 20 uA s
    * - bench
      - what it measures
    * - ``benches/inamp.sp``
-     - small-signal differential gain at 1 Hz (the DC gain, held by the servo), -3 dB bandwidth of OUTP - OUTM against 1 kHz, and the common-mode response of each output above its 1 kHz value, at gains 10, 50 and 100
+     - small-signal differential gain at 1 Hz (the DC gain, held by the servo), -3 dB bandwidth of OUTP - OUTM against 1 kHz, and the common-mode response of each output above its 1 kHz value, at gains 10, 50 and 100. It prints no peaking when an output's common-mode gain at 1 kHz is more than 1 dB from unity
    * - ``benches/inamp_match.sp``
      - differential offset at the operating point, referred to the input through 10, and common-mode rejection at 1 kHz and 1 MHz, 20 dB (the nominal gain) less OUTP - OUTM per volt of common-mode input, at gain 10, 30 mismatch samples at each corner
    * - ``benches/inamp_range.sp``

@@ -106,6 +106,19 @@ def test_cm_peaking_takes_the_worse_output(plus_10, minus_10, plus_50, minus_50)
     assert abs(figures["cm_peak_g100_db"]) < 0.01
 
 
+@pytest.mark.parametrize("split", [0.5, -0.5])
+def test_cm_peaking_of_an_output_off_unity_fails(split):
+    # one output follows the common mode at 1.25, the other at 0.75
+    figures, output = inamp("inamp", cm_split=split)
+    assert "cm_peak_g10_db" not in figures
+    assert failed(output)
+
+
+def test_cm_peaking_beside_a_small_common_mode_error():
+    figures, _ = inamp("inamp", cm_split=0.1, qp_10=1.0)
+    assert close(figures["cm_peak_g10_db"], peaking_db(1.0), 0.02)
+
+
 # input common-mode range
 
 @pytest.mark.parametrize("high, low", [(0.3, -0.25), (0.25, -0.3)])
