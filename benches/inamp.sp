@@ -74,6 +74,11 @@ let err_g10_pct = 100*(gain10/10 - 1)
 let err_g50_pct = 100*(gain50/50 - 1)
 let err_g100_pct = 100*(gain100/100 - 1)
 print err_g10_pct err_g50_pct err_g100_pct
+
+* in band: gain 10 at 1 MHz against its DC gain
+meas ac g10_1m find ratio10 at=1meg
+let err_1m_pct = 100*(g10_1m/gain10 - 1)
+print err_1m_pct
 meas ac dm10_ref find dm10_db at=1k
 meas ac dm50_ref find dm50_db at=1k
 meas ac dm100_ref find dm100_db at=1k

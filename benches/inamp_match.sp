@@ -39,6 +39,11 @@ print cmrr_1k_db cmrr_1m_db
 setplot op1
 let vos_mv = 1000*(v(outp) - v(outm))/10
 let cm_out_mv = 1000*((v(outp) + v(outm))/2 - v(cm))
-print vos_mv cm_out_mv
+* outputs that do not sit at the input common mode make both figures meaningless
+if abs(cm_out_mv) > 50
+  echo "error: the outputs sit more than 50 mV from the input common mode"
+else
+  print vos_mv cm_out_mv
+end
 .endc
 .end

@@ -45,6 +45,13 @@ def test_common_mode_output_offset(shift):
     assert close(figures["vos_mv"], 1.0)
 
 
+@pytest.mark.parametrize("shift", [0.08, -0.08])
+def test_outputs_away_from_the_common_mode_fail(shift):
+    figures, output = inamp("inamp_match", vos=1e-3, cm_offset=shift, cm_split=0.01)
+    assert "vos_mv" not in figures
+    assert failed(output)
+
+
 @pytest.mark.parametrize("split, rejection", [(0.01, 60.0), (-0.001, 80.0)])
 def test_cmrr_at_1k(split, rejection):
     figures, _ = inamp("inamp_match", cm_split=split)
@@ -82,6 +89,14 @@ def test_bandwidth_at_each_gain():
     assert close(figures["bw_g50_mhz"], 6, 0.02)
     assert close(figures["bw_g100_mhz"], 3, 0.02)
     assert abs(figures["dm_peak_g10_db"]) < 0.05
+
+
+@pytest.mark.parametrize("f0, q", [(3e6, 0.5), (1.5e6, 2.0)])
+def test_in_band_error_at_1m(f0, q):
+    x = 1e6 / f0
+    expected = 100 * (1 / math.sqrt((1 - x * x) ** 2 + (x / q) ** 2) - 1)
+    figures, _ = inamp("inamp", dm_hz_10=f"{f0:g}", dm_q=q, gain_error_10=0.01)
+    assert figures["err_1m_pct"] == pytest.approx(expected, rel=0.01)
 
 
 def test_differential_peaking():

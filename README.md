@@ -74,6 +74,7 @@ Own rows of the instrumentation amplifier (doc/inamp.rst), from the same CI sign
 | inamp_cmrr_1k, least sample | at least 60 dB | 89.1 dB | sf_hot | benches/inamp_match.sp |
 | inamp_cmrr_1m, least sample | at least 40 dB | 64.8 dB | ss_cold | benches/inamp_match.sp |
 | inamp_gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | benches/inamp.sp |
+| inamp_band_err_1m, gain 10 at 1 MHz against its DC gain | within 1.5 % | -1.48 % | ss_cold | benches/inamp.sp |
 | inamp_bw, gain 10 | at least 10 MHz | 13.1 MHz | sf_hot | benches/inamp.sp |
 | inamp_bw_g50 | at least 2 MHz | 3.40 MHz | sf_hot | benches/inamp.sp |
 | inamp_bw_g100 | at least 1 MHz | 1.71 MHz | sf_hot | benches/inamp.sp |
