@@ -138,7 +138,7 @@ make test       # the project's own tests (pytest)
 
 Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest, numpy, scipy, matplotlib). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-CI (`.ci/run`) runs `make setup`, `make signoff`, `make datasheet` and `make test` in a fresh clone. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from that sign-off run (doc/plots.py). `make signoff` first draws and extracts the core (`make core-layout`: the GDS, its LVS netlist and the extracted netlist with the wells, all in build/). The whole CI run took 2262 s (38 minutes) on this machine, most of it the overload, band and instrumentation-amplifier transients with the core extracted and the 150 samples each of the offset and inamp_match benches.
+CI (`.ci/run`) runs `make setup`, `make signoff`, `make datasheet` and `make test` in a fresh clone. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from that sign-off run (doc/plots.py). `make signoff` first draws and extracts the core (`make core-layout`: the GDS, its LVS netlist and the extracted netlist with the wells, all in build/). The whole CI run took 2381 s (40 minutes) on this machine, most of it the overload, band and instrumentation-amplifier transients with the core extracted and the 150 samples each of the offset and inamp_match benches.
 
 While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise). `make review` runs the design-review rows of review/review.toml and review/review_r3.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (review/crossings.toml). Both copy signoff's table to review/results/ and are summarised in review/README.md and doc/design_review.rst. At the crossings every row holds except the plan's Z-mirror pole budget, which is on the pending list.
 
