@@ -128,12 +128,12 @@ C {lab_pin.sym} 820 -180 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 780 -120 0 0 {name=l24 lab=PB}
 C {lab_pin.sym} 820 -60 0 1 {name=l25 lab=T2}
 C {lab_pin.sym} 820 -120 0 1 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 80 0 0 {name=MPA2 l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 80 0 0 {name=MPA2 l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 20 0 1 {name=l27 lab=T2}
 C {lab_pin.sym} 780 80 0 0 {name=l28 lab=INP}
 C {lab_pin.sym} 820 140 0 1 {name=l29 lab=NA2}
 C {lab_pin.sym} 820 80 0 1 {name=l30 lab=T2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 280 0 0 {name=MPB2 l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 280 0 0 {name=MPB2 l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l31 lab=T2}
 C {lab_pin.sym} 780 280 0 0 {name=l32 lab=INN}
 C {lab_pin.sym} 820 340 0 1 {name=l33 lab=E2}
@@ -158,12 +158,12 @@ C {lab_pin.sym} 820 1020 0 1 {name=l47 lab=EP}
 C {lab_pin.sym} 780 1080 0 0 {name=l48 lab=E2}
 C {lab_pin.sym} 820 1140 0 1 {name=l49 lab=SRH}
 C {lab_pin.sym} 820 1080 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1280 0 0 {name=MENH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1280 0 0 {name=MENH l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1220 0 1 {name=l51 lab=SRH}
 C {lab_pin.sym} 780 1280 0 0 {name=l52 lab=SH}
 C {lab_pin.sym} 820 1340 0 1 {name=l53 lab=GH}
 C {lab_pin.sym} 820 1280 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1480 0 0 {name=MGH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1480 0 0 {name=MGH l=0.5u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1420 0 1 {name=l55 lab=GH}
 C {lab_pin.sym} 780 1480 0 0 {name=l56 lab=SL}
 C {lab_pin.sym} 820 1540 0 1 {name=l57 lab=VSS}
@@ -173,12 +173,12 @@ C {lab_pin.sym} 1620 -180 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1580 -120 0 0 {name=l60 lab=PB}
 C {lab_pin.sym} 1620 -60 0 1 {name=l61 lab=T3}
 C {lab_pin.sym} 1620 -120 0 1 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 80 0 0 {name=MPA3 l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 80 0 0 {name=MPA3 l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 20 0 1 {name=l63 lab=T3}
 C {lab_pin.sym} 1580 80 0 0 {name=l64 lab=INN}
 C {lab_pin.sym} 1620 140 0 1 {name=l65 lab=NA3}
 C {lab_pin.sym} 1620 80 0 1 {name=l66 lab=T3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 280 0 0 {name=MPB3 l=5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 280 0 0 {name=MPB3 l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l67 lab=T3}
 C {lab_pin.sym} 1580 280 0 0 {name=l68 lab=INP}
 C {lab_pin.sym} 1620 340 0 1 {name=l69 lab=E3}
@@ -203,23 +203,44 @@ C {lab_pin.sym} 1620 1020 0 1 {name=l83 lab=FL}
 C {lab_pin.sym} 1580 1080 0 0 {name=l84 lab=E3}
 C {lab_pin.sym} 1620 1140 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 1620 1080 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1280 0 0 {name=MPRL l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1280 0 0 {name=MPRL l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1220 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 1580 1280 0 0 {name=l88 lab=FL}
 C {lab_pin.sym} 1620 1340 0 1 {name=l89 lab=FL}
 C {lab_pin.sym} 1620 1280 0 1 {name=l90 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1480 0 0 {name=MPRLO l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1480 0 0 {name=MPRLO l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1420 0 1 {name=l91 lab=SRL}
 C {lab_pin.sym} 1580 1480 0 0 {name=l92 lab=FL}
 C {lab_pin.sym} 1620 1540 0 1 {name=l93 lab=EP}
 C {lab_pin.sym} 1620 1480 0 1 {name=l94 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1680 0 0 {name=MENL l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1680 0 0 {name=MENL l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1620 0 1 {name=l95 lab=GL}
 C {lab_pin.sym} 1580 1680 0 0 {name=l96 lab=SL}
 C {lab_pin.sym} 1620 1740 0 1 {name=l97 lab=SRL}
 C {lab_pin.sym} 1620 1680 0 1 {name=l98 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1880 0 0 {name=MGL l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1880 0 0 {name=MGL l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1820 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 1580 1880 0 0 {name=l100 lab=SH}
 C {lab_pin.sym} 1620 1940 0 1 {name=l101 lab=GL}
 C {lab_pin.sym} 1620 1880 0 1 {name=l102 lab=VDD}
+T {Matching dummies at the ends of the common-centroid quad, tied to T} 2340 -260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -120 0 0 {name=MPD1 l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -150 0 1 {name=l103 lab=T}
+C {lab_pin.sym} 2380 -120 0 0 {name=l104 lab=T}
+C {lab_pin.sym} 2420 -90 0 1 {name=l105 lab=T}
+C {lab_pin.sym} 2420 -120 0 1 {name=l106 lab=T}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 80 0 0 {name=MPD2 l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 50 0 1 {name=l107 lab=T}
+C {lab_pin.sym} 2380 80 0 0 {name=l108 lab=T}
+C {lab_pin.sym} 2420 110 0 1 {name=l109 lab=T}
+C {lab_pin.sym} 2420 80 0 1 {name=l110 lab=T}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 280 0 0 {name=MPD3 l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 250 0 1 {name=l111 lab=T}
+C {lab_pin.sym} 2380 280 0 0 {name=l112 lab=T}
+C {lab_pin.sym} 2420 310 0 1 {name=l113 lab=T}
+C {lab_pin.sym} 2420 280 0 1 {name=l114 lab=T}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 480 0 0 {name=MPD4 l=5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 450 0 1 {name=l115 lab=T}
+C {lab_pin.sym} 2380 480 0 0 {name=l116 lab=T}
+C {lab_pin.sym} 2420 510 0 1 {name=l117 lab=T}
+C {lab_pin.sym} 2420 480 0 1 {name=l118 lab=T}

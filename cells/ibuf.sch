@@ -70,7 +70,7 @@ C {lab_pin.sym} 800 310 0 0 {name=l17 lab=ICN}
 C {sg13g2_pr/cap_cpara.sym} 800 480 0 0 {name=CB model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 800 450 0 0 {name=l18 lab=ICN}
 C {lab_pin.sym} 800 510 0 0 {name=l19 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -120 0 0 {name=MN1 l=1u w=80u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -120 0 0 {name=MN1 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -180 0 1 {name=l20 lab=DP}
 C {lab_pin.sym} 1580 -120 0 0 {name=l21 lab=ICP}
 C {lab_pin.sym} 1620 -60 0 1 {name=l22 lab=INN}
@@ -79,7 +79,7 @@ C {sg13g2_pr/isolbox.sym} 1600 80 0 0 {name=D1 model=isolbox l=15.84u w=16.4u sp
 C {lab_pin.sym} 1600 20 0 0 {name=l24 lab=INN}
 C {lab_pin.sym} 1600 80 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1600 140 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 280 0 0 {name=MP2 l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 280 0 0 {name=MP2 l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l27 lab=INN}
 C {lab_pin.sym} 1580 280 0 0 {name=l28 lab=ICN}
 C {lab_pin.sym} 1620 340 0 1 {name=l29 lab=DN}

@@ -127,17 +127,17 @@ C {lab_pin.sym} 1620 220 0 1 {name=l29 lab=TL}
 C {lab_pin.sym} 1580 280 0 0 {name=l30 lab=NB}
 C {lab_pin.sym} 1620 340 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1620 280 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -120 0 0 {name=MPF1 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -120 0 0 {name=MPF1 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -180 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 2380 -120 0 0 {name=l34 lab=F1}
 C {lab_pin.sym} 2420 -60 0 1 {name=l35 lab=F1}
 C {lab_pin.sym} 2420 -120 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 80 0 0 {name=MPFO l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 80 0 0 {name=MPFO l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 20 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 2380 80 0 0 {name=l38 lab=F1}
 C {lab_pin.sym} 2420 140 0 1 {name=l39 lab=YA}
 C {lab_pin.sym} 2420 80 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 280 0 0 {name=MPCA l=0.5u w=240u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 280 0 0 {name=MPCA l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 220 0 1 {name=l41 lab=YA}
 C {lab_pin.sym} 2380 280 0 0 {name=l42 lab=PCA}
 C {lab_pin.sym} 2420 340 0 1 {name=l43 lab=ICP}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 2420 420 0 1 {name=l45 lab=PCA}
 C {lab_pin.sym} 2380 480 0 0 {name=l46 lab=NB}
 C {lab_pin.sym} 2420 540 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 2420 480 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 680 0 0 {name=MPCB l=0.5u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 680 0 0 {name=MPCB l=0.5u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 620 0 1 {name=l49 lab=PRA}
 C {lab_pin.sym} 2380 680 0 0 {name=l50 lab=PCA}
 C {lab_pin.sym} 2420 740 0 1 {name=l51 lab=PCA}
@@ -155,27 +155,27 @@ C {lab_pin.sym} 2420 680 0 1 {name=l52 lab=VDD}
 C {sg13g2_pr/rppd.sym} 2400 880 0 0 {name=RPA w=1u l=32u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 850 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 2400 910 0 0 {name=l54 lab=PRA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -120 0 0 {name=MPF2 l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -120 0 0 {name=MPF2 l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -180 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 3180 -120 0 0 {name=l56 lab=F2}
 C {lab_pin.sym} 3220 -60 0 1 {name=l57 lab=F2}
 C {lab_pin.sym} 3220 -120 0 1 {name=l58 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 80 0 0 {name=MPF2O l=1u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 80 0 0 {name=MPF2O l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 20 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 3180 80 0 0 {name=l60 lab=F2}
 C {lab_pin.sym} 3220 140 0 1 {name=l61 lab=G}
 C {lab_pin.sym} 3220 80 0 1 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 280 0 0 {name=MNG l=1u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 280 0 0 {name=MNG l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 220 0 1 {name=l63 lab=G}
 C {lab_pin.sym} 3180 280 0 0 {name=l64 lab=G}
 C {lab_pin.sym} 3220 340 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 3220 280 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 480 0 0 {name=MNGO l=1u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 480 0 0 {name=MNGO l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 420 0 1 {name=l67 lab=XB}
 C {lab_pin.sym} 3180 480 0 0 {name=l68 lab=G}
 C {lab_pin.sym} 3220 540 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 3220 480 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 680 0 0 {name=MNCB l=0.5u w=200u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 680 0 0 {name=MNCB l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 620 0 1 {name=l71 lab=ICN}
 C {lab_pin.sym} 3180 680 0 0 {name=l72 lab=NCB}
 C {lab_pin.sym} 3220 740 0 1 {name=l73 lab=XB}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 3220 820 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 3180 880 0 0 {name=l76 lab=PB}
 C {lab_pin.sym} 3220 940 0 1 {name=l77 lab=NCB}
 C {lab_pin.sym} 3220 880 0 1 {name=l78 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1080 0 0 {name=MNCBB l=0.5u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1080 0 0 {name=MNCBB l=0.5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 1020 0 1 {name=l79 lab=NCB}
 C {lab_pin.sym} 3180 1080 0 0 {name=l80 lab=NCB}
 C {lab_pin.sym} 3220 1140 0 1 {name=l81 lab=NRB}

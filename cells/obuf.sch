@@ -87,7 +87,7 @@ C {lab_pin.sym} 820 -180 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 780 -120 0 0 {name=l14 lab=Z}
 C {lab_pin.sym} 820 -60 0 1 {name=l15 lab=D}
 C {lab_pin.sym} 820 -120 0 1 {name=l16 lab=D}
-C {sg13g2_pr/isolbox.sym} 800 80 0 0 {name=D6 model=isolbox l=10u w=12u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 800 80 0 0 {name=D6 model=isolbox l=13.43u w=11.4u spiceprefix=X}
 C {lab_pin.sym} 800 20 0 0 {name=l17 lab=D}
 C {lab_pin.sym} 800 80 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 800 140 0 0 {name=l19 lab=VSS}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1620 -180 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 1580 -120 0 0 {name=l29 lab=C}
 C {lab_pin.sym} 1620 -60 0 1 {name=l30 lab=OUT}
 C {lab_pin.sym} 1620 -120 0 1 {name=l31 lab=OUT}
-C {sg13g2_pr/isolbox.sym} 1600 80 0 0 {name=D7 model=isolbox l=14u w=12u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1600 80 0 0 {name=D7 model=isolbox l=11.84u w=16.4u spiceprefix=X}
 C {lab_pin.sym} 1600 20 0 0 {name=l32 lab=OUT}
 C {lab_pin.sym} 1600 80 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1600 140 0 0 {name=l34 lab=VSS}

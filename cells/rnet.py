@@ -6,6 +6,9 @@ import sys
 UNIT = "rppd w=2u l=7.5u b=0"
 UNITS = 100
 
+# dummies at both ends of each of the layout's four rows of 25 units
+DUMMIES = 8
+
 # taps along the string, counted in units from REF
 TAPS = {0: "REF", 1: "INN", 10: "T9", 50: "T49", UNITS: "OUT"}
 PORTS = ["REF", "INN", "T9", "T49", "OUT", "VSS"]
@@ -23,6 +26,8 @@ def netlist():
     ]
     for index in range(UNITS):
         lines.append(f"XR{index + 1} {node(index)} {node(index + 1)} VSS {UNIT}")
+    for index in range(DUMMIES):
+        lines.append(f"XRD{index + 1} VSS VSS VSS {UNIT}")
     lines.append(".ends rnet")
     return "\n".join(lines) + "\n"
 

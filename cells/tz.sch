@@ -18,6 +18,8 @@ matching} 950 -140 0 0 0.2 0.2 {}
 T {mirror output, matched to MND} 950 60 0 0 0.2 0.2 {}
 T {output cascode, short for speed} 950 260 0 0 0.2 0.2 {}
 T {Z wiring to obuf, est. 30 fF} 1750 60 0 0 0.2 0.2 {}
+T {Matching dummies} 2340 -260 0 0 0.3 0.3 {}
+T {tied off at the ends of the mirror quads} 2550 -140 0 0 0.2 0.2 {}
 N 20 -90 20 -60 {lab=DP}
 N 20 -180 20 -120 {lab=VDD}
 N 20 110 20 140 {lab=PZ}
@@ -66,3 +68,43 @@ C {lab_pin.sym} 820 280 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1600 80 0 0 {name=CZW model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1600 50 0 0 {name=l23 lab=Z}
 C {lab_pin.sym} 1600 110 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -120 0 0 {name=MPDM1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -150 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 2380 -120 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 2420 -90 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 2420 -120 0 1 {name=l28 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 80 0 0 {name=MPDM2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 50 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 2380 80 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 2420 110 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 2420 80 0 1 {name=l32 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 280 0 0 {name=MPDM3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 250 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 2380 280 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 2420 310 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 2420 280 0 1 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 480 0 0 {name=MPDM4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 450 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 2380 480 0 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 2420 510 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 2420 480 0 1 {name=l40 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -120 0 0 {name=MNDM1 l=3u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -150 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 3180 -120 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 3220 -90 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 3220 -120 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 80 0 0 {name=MNDM2 l=3u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 50 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 3180 80 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 3220 110 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 3220 80 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 280 0 0 {name=MNDM3 l=3u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 250 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 3180 280 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 3220 310 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 3220 280 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 480 0 0 {name=MNDM4 l=3u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 450 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 3180 480 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 3220 510 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 3220 480 0 1 {name=l56 lab=VSS}

@@ -221,3 +221,49 @@ Cases from the second review
      - A clip hold that diverts all of the comparison pair's current locks the loop at power-up whenever the raw offset clips the output (gain 100 at tt, gain 10 at sf_hot, a SEN restart at gain 100).
      - built, one-sided
      - The hold never disconnects the pair from VC. In the blocked direction it takes away a rectified copy of the pair's current from a quarter-size replica, and only while the obuf clip sense says so. At the high clip the low sense loses its headroom at fs_cold and reads a clip too, so each side is enabled only while the other sense reads no clip. Without that gating the amplifier locked at 12 mV at fs_cold and gain 100 (first sign-off run of the hold). With it, the gain-100 power-up offset 20 us after power-up is -0.20 to +0.07 mV at the five corners (row powerup100_offset, CI sign-off run, core extracted).
+
+Review of the specification as built
+------------------------------------
+
+A second review read the plan's section beyond the specification (readout modes and the driver's figures) against the netlists and results. Its findings G1 to G8 belong to circuits that are not built yet: the HOLD and PD modes and the wider output range. None of them has a run yet, and each is listed here with the run that must cover it once its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 40
+
+   * - id
+     - finding
+     - status
+     - run that must cover it
+   * - G1
+     - Hold step: a stopped comparison pair discharges onto VC at the HOLD edges, so the pair must keep running and be steered.
+     - not built yet
+     - hold_step bench at every corner, both edges, with signal and at both ends of the correction range
+   * - G2
+     - Droop: in HOLD only the capacitor, the steering gate, the SEN switches and the steering switches may touch VC.
+     - not built yet
+     - droop bench at ff_hot and sf_hot with mismatch samples
+   * - G3
+     - Held noise: a held sample carries the servo's whole kT/C-like variance, about 30 uV with 4.5 pF.
+     - not built yet
+     - held-noise estimate from .noise at every corner, stretch row
+   * - G4
+     - PD wake-up: the pair's mirror discharging while it drives VC takes 11 to 22 mV of correction.
+     - not built yet
+     - wake-up bench at every corner, PD entered under signal and at both ends of the correction range
+   * - G5
+     - Output range: Z saturates between about 1.0 and 1.9 V, so obuf alone cannot reach +/-0.8 V around REF.
+     - not built yet
+     - swing bench at every corner with the Vds - Vdsat of tz's and obuf's devices at both ends
+   * - G6
+     - Overload recovery at sf_hot: the hold must leave less than 3.4 mV of wind-up for 2 us.
+     - not built yet
+     - overrange bench
+   * - G7
+     - Linearity: 0.02% INL needs the incremental gain within about 0.3% over the range.
+     - not built yet
+     - INL figure from the swing bench's transfer
+   * - G8
+     - Supply rejection in HOLD is the raw 36 to 39 dB at 1 kHz.
+     - not built yet
+     - psrr bench once with HOLD high, printed

@@ -230,7 +230,9 @@ class Block:
             self.drawn_wells.append(f"{instance} {length:g} {size:g}")
 
     def draw_caps(self):
-        """Bottom plate out on a Metal5 tab, top plate on a TopMetal1 tab down to a Metal5 island."""
+        """Bottom plate out on a Metal5 tab, top plate on a TopMetal1 tab down to a Metal5 island.
+
+        The top tab sits 20 um in from the left edge, or 3 um in from the right edge of a square under 23 um."""
         for name, size, nets, row, x, y in self.caps:
             y = self.base[row] + y
             self.place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
@@ -239,14 +241,16 @@ class Block:
             for dx in (4.8, 5.5, 6.2):
                 self.square("via4", x + dx, y - 1.8, VIA)
             self.rect("m4", x + 4.4, y - 2.2, x + 6.6, y - 1.4)
-            self.rect("tm1", x + 20.0, y - 5.0, x + 22.0, y + 1.0)
-            self.square("topvia1", x + 21.0, y - 4.2, 0.42)
-            self.rect("m5", x + 20.2, y - 5.0, x + 21.8, y - 3.4)
-            for dx in (20.6, 21.4):
-                self.square("via4", x + dx, y - 4.2, VIA)
-            self.rect("m4", x + 20.2, y - 4.6, x + 21.8, y - 3.8)
+
+            tab = x + min(20.0, size - 3.0)
+            self.rect("tm1", tab, y - 5.0, tab + 2.0, y + 1.0)
+            self.square("topvia1", tab + 1.0, y - 4.2, 0.42)
+            self.rect("m5", tab + 0.2, y - 5.0, tab + 1.8, y - 3.4)
+            for dx in (0.6, 1.4):
+                self.square("via4", tab + dx, y - 4.2, VIA)
+            self.rect("m4", tab + 0.2, y - 4.6, tab + 1.8, y - 3.8)
             self.terminals(row, name, x + 4.4, x + 6.6, [(bottom_net, Bar("m4", x + 4.4, y - 2.2, x + 6.6, y - 1.4))])
-            self.terminals(row, name + "top", x + 20.2, x + 21.8, [(top_net, Bar("m4", x + 20.2, y - 4.6, x + 21.8, y - 3.8))])
+            self.terminals(row, name + "top", tab + 0.2, tab + 1.8, [(top_net, Bar("m4", tab + 0.2, y - 4.6, tab + 1.8, y - 3.8))])
 
     def wire(self):
         # stubs: one Metal3 drop per device and net, on a free grid place inside the device's span

@@ -10,7 +10,11 @@ import rnet  # noqa: E402
 
 
 def devices():
-    return [line.split() for line in rnet.netlist().splitlines() if line.startswith("XR")]
+    return [line.split() for line in rnet.netlist().splitlines() if line.startswith("XR") and line[2].isdigit()]
+
+
+def dummies():
+    return [line.split() for line in rnet.netlist().splitlines() if line.startswith("XRD")]
 
 
 def units_between(start, end):
@@ -24,6 +28,18 @@ def test_one_hundred_units_of_one_geometry():
     assert len(found) == 100
     assert {" ".join(device[4:]) for device in found} == {rnet.UNIT}
     assert all(device[3] == "VSS" for device in found)
+
+
+def test_dummies_tied_to_vss():
+    found = dummies()
+    assert len(found) == rnet.DUMMIES == 8
+    assert {" ".join(device[4:]) for device in found} == {rnet.UNIT}
+    assert all(device[1:4] == ["VSS", "VSS", "VSS"] for device in found)
+
+
+def test_every_instance_is_a_unit_or_a_dummy():
+    instances = [line for line in rnet.netlist().splitlines() if line.startswith("X")]
+    assert len(instances) == rnet.UNITS + rnet.DUMMIES
 
 
 def test_gains_from_taps():
