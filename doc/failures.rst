@@ -135,3 +135,23 @@ The plan asks for Rinv, 1/(gm1 + gm2) of the followers at the servo null, of at 
 3. Both at 1.25 times the width (MN1 100/1, MP2 250/1): 436 ohm with 1.17 mA.
 
 The third attempt meets the budget on the schematic, but it was not drawn: it means redrawing the core's ibuf row and its isolated well, and the budget exists for the gain-10 bandwidth, which is 34 MHz at ss_cold against its 20 MHz row. The budget stays open with 542 ohm.
+
+Sheets and drawing with different finger counts
+-----------------------------------------------
+
+When the other blocks were drawn, a comparison of the drawn finger counts with the sheets showed that the core had been drawn with twice the fingers of its sheet on many devices (MN1 8 against 4, MPCA 24 against 10, the integrator mirrors 12 against 6), and that cmp.sch lacked the four dummies of the comparison quad. signoff's LVS passed all the same, because it compares w and l after merging parallel devices, and it drops a device whose terminals are all on one net. The sheets of ibuf, cmp and integ now carry the drawn finger counts and the dummies MPD1 to MPD4 (all terminals on T), so that a schematic simulation and the drawing describe the same devices.
+
+Via arrays in the assembly
+--------------------------
+
+The first posnull drawing failed DRC on V3.b1, M4.c1, V3.c1 and V3.c, all at the top level's own vias: power stubs got 4 x 2 arrays at the minimum pitch, which V3.b1 forbids for arrays of more than three rows and columns, the exit tracks stopped at the trunk's centre line, and the trunks stopped 0.3 um past their last via. The assembly now puts at most three vias a side at 0.45 um pitch with 0.1 um of enclosure, runs each exit track across its whole trunk, and ends each trunk half a stub width plus 0.05 um past its last landing. DRC is clean.
+
+Digital wires across INN and Z
+------------------------------
+
+The first trunk order put SEN left of INN in the routing channel. The core's INN stub then crossed the SEN trunk on Metal4, and the assembly's crossing check stopped the drawing. INN now takes the leftmost trunk and Z the rightmost, so that the left column's stubs reach INN and the right column's reach Z without crossing any trunk. G10 and G50 come from the right and still cross the trunks to their right, so their trunks sit away from Z and the check confirms that no G10 or G50 stub meets Z's trunk.
+
+Whole amplifier over its area target
+------------------------------------
+
+The whole amplifier is 275 um x 289 um (79,400 um2) against a target of 50,000 um2. The leaves' own outlines add up to 46,500 um2, of which the core is 26,100 um2, so the target leaves only 3,500 um2 for the routing channel, the pin strip and the substrate ring. First attempt: every leaf other than the core and rnet in one right-hand column, 275 um x 311 um (85,400 um2). Second attempt: bias moved above the core, where it also sits next to the core's PB and VM pins, 79,400 um2. A smaller block needs smaller leaves: the row engine leaves a channel under every row and a spine column beside every block. The target stays open on the pending list.

@@ -100,7 +100,19 @@ The common-mode range reached is vdd/2 -/+ 0.2 V at every corner, with at least 
 
 ### Layout
 
-The core is drawn by layout/core.py, a KLayout script that places the kit's PCells and draws straight wires. It is 147 um x 178 um (26,100 um2). signoff/core.toml finds no DRC error in it and matches it to its schematic (53 devices, 14 pins). Magic extracts 2.4 pF of wiring, and the two isolated p-wells add 142 fF on INN and 359 fF on the source of M4. Our own measurement of two kit rules (`make kit-rules`, layout/kit_rules.py) gives at most 11.3 um from any N+ area to its substrate or well tie (LU.b allows 20 um) and no wide-metal spacing below the kit's values.
+Every block is drawn by its own KLayout script in layout/ (core, bias, tz, zcomp, obuf, gsw, rnet, zpair and integ alone), which places the kit's PCells in rows and draws straight wires, and layout/posnull.py places them as one block, posnull. The core and rnet sit in a left column turned to face a routing channel, and tz, zcomp, obuf and the two gain switches in a right column, so that Z is one short trunk at the right of the channel and INN one at its left. A ring of substrate ties on VSS surrounds the block. posnull is 275 um x 289 um (79,400 um2), over the plan's target of 50,000 um2 (pending list). signoff/posnull.toml and signoff/amplifier.toml find no DRC error in it and match it to its schematic. Our own measurement of two kit rules on the whole block (`make kit-rules`, layout/kit_rules.py) gives at most 11.3 um from any N+ area to its substrate or well tie (LU.b allows 20 um) and no wide-metal spacing below the kit's values.
+
+`make wiring` (layout/wiring.py) prints the extracted capacitance of the three nets that set the bandwidth, against the same nets in the blocks extracted alone. The isolated p-wells of the core and of obuf are included as capacitors (layout/add_wells.py).
+
+| net | whole amplifier extracted | in the blocks alone | wiring beyond | budget |
+|---|---|---|---|---|
+| Z | 81.3 fF | 61.8 fF (tz, zcomp, obuf) | 19.5 fF | at most 50 fF |
+| INN | 367.3 fF | 361.7 fF (core) | 5.7 fF | at most 100 fF |
+| OUT | 259.6 fF | 65.5 fF (both gain switches) | 194.1 fF, of which obuf's own output and its well are 160 fF | at most 300 fF |
+
+![posnull layout](doc/posnull_layout.png)
+
+The core alone is 147 um x 178 um (26,100 um2), and signoff/core.toml signs it off with one row of its own (core_offset).
 
 ![core layout](doc/core_layout.png)
 
@@ -124,6 +136,21 @@ spice/inamp.spice joins the REF pins of two posnull amplifiers, so the two R1 re
 | G10, G50 | gain select at CMOS levels: G10 high gives 10, else G50 high gives 50, else 100 |
 | SEN | servo enable: high closes the offset loop, low shorts the integrating capacitor (no correction); a rising edge restarts from a discharged integrator |
 | Z | compensation node, for the instrumentation amplifier's zpair network; leave it open in single use, with at most 100 fF of wiring, because any load on it is part of the loop |
+
+Every pin is a Metal4 pin on the block's edge. The positions are measured up from the bottom edge of the 289 um high block (build/gds/posnull_pins.txt, written by layout/posnull.py).
+
+| pin | edge | position | width |
+|---|---|---|---|
+| SEN | left | 8.5 um | 0.3 um |
+| G50 | left | 9.4 um | 0.3 um |
+| G10 | left | 10.3 um | 0.3 um |
+| IBIAS | left | 11.2 um | 0.3 um |
+| VSS | left | 12.9 um | 2 um |
+| VDD | left | 15.5 um | 2 um |
+| OUT | right | 5.8 um | 0.3 um |
+| REF | right | 6.7 um | 0.3 um |
+| INP | right | 7.6 um | 0.3 um |
+| Z | right | 131.4 um | 0.3 um |
 
 No pin state opens the feedback loop.
 
