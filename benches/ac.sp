@@ -47,6 +47,7 @@ bnull inpo 0 i = v(null_on)*200u*tanh(100*(v(outo) - v(refo)))
 
 .control
 set num_threads=1
+save inpo inp out outo out50 out100
 op
 
 * hold the SEN-low input where the nulling loop put it, then open the loop for the AC run

@@ -1,4 +1,4 @@
-posnull fast path with the servo closed: gain at 1 MHz, step tail and bandwidth over the common-mode range, gain 10
+posnull fast path with the servo closed: gain at 1 MHz and bandwidth over the common-mode range, gain 10 (the step tail is band_step.sp)
 .include spice/core.spice
 .include spice/posnull.spice
 
@@ -35,18 +35,9 @@ rbiash vdd ibiash 10meg
 cloadh outh 0 2p
 xhigh vdd 0 inh refh outh ibiash g10 g50 sen z_high posnull
 
-* 40 mV step centred on REF, 5 ns edge, from a settled operating point
-vins ins_src 0 pwl 0 {vdd/2-0.02} 1u {vdd/2-0.02} 1.005u {vdd/2+0.02}
-vrefs refs_src 0 {vdd/2}
-rins ins_src ins 1k
-rrefs refs_src refs 1
-ibiass vdd ibiass 20u
-rbiass vdd ibiass 10meg
-cloads outs 0 2p
-xstep vdd 0 ins refs outs ibiass g10 g50 sen z_step posnull
-
 .control
 set num_threads=1
+save outl inl outm inm outh inh
 op
 ac dec 40 1k 1g
 
@@ -75,14 +66,5 @@ let bw_high_mhz = bwh/1e6
 let bw_cm_mhz = min(bw_low_mhz, min(bw_mid_mhz, bw_high_mhz))
 print err_1m_pct peak_1m_db bw_low_mhz bw_mid_mhz bw_high_mhz bw_cm_mhz
 
-* step error 1 us after the edge against the step at 20 us
-tran 2n 21.2u 0 5n
-let dout = v(outs) - v(refs)
-meas tran out_before find dout at=0.99u
-meas tran out_1us find dout at=2.005u
-meas tran out_20us find dout at=21.005u
-let step_1us_pct = 100*((out_1us - out_before)/(out_20us - out_before) - 1)
-let step_gain = (out_20us - out_before)/0.04
-print step_1us_pct step_gain
 .endc
 .end

@@ -58,6 +58,7 @@ set num_threads=1
 * with no fixed REF), so every analysis starts from a 100 us transient instead. The servo has
 * settled to a few microvolts by then.
 optran 0 0 0 1u 100u 0
+save inp10 inm10 outp10 outm10 inp50 inm50 outp50 outm50 inp100 inm100 outp100 outm100
 
 * differential response, INP and INM in antiphase, from 1 Hz where the servo holds the DC gain
 ac dec 25 1 1g

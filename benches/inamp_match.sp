@@ -25,6 +25,7 @@ set num_threads=1
 * Operating point from a 100 us transient, as in inamp.sp. keepopinfo leaves it beside the AC
 * results, so that one transient serves both.
 optran 0 0 0 1u 100u 0
+save outp outm cm
 option keepopinfo
 ac dec 3 1k 1meg
 

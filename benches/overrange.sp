@@ -49,7 +49,9 @@ xamp4 vdd 0 in4 ref4 out4 ibias4 low low sen z_amp4 posnull
 .control
 set num_threads=1
 save in1 ref1 out1 in2 ref2 out2 in3 ref3 out3 in4 ref4 out4
-tran 5n 40u 0 10n
+* The slowest recovery seen is near 5 us after INP returns at 12 us; 30 us leaves the servo 13 us
+* more, and the last microsecond shows whether the offset stays back.
+tran 5n 30u 0 20n
 
 * input-referred offset against its value before the overload
 let vos1 = 1000*((v(out1) - v(ref1))/10 - (v(in1) - v(ref1)))
@@ -64,15 +66,15 @@ let err1 = abs(vos1 - before1)
 let err2 = abs(vos2 - before2)
 let err3 = abs(vos3 - before3)
 let err4 = abs(vos4 - before4)
-meas tran end1 max err1 from=39u to=40u
-meas tran end2 max err2 from=39u to=40u
-meas tran end3 max err3 from=39u to=40u
-meas tran end4 max err4 from=39u to=40u
+meas tran end1 max err1 from=29u to=30u
+meas tran end2 max err2 from=29u to=30u
+meas tran end3 max err3 from=29u to=30u
+meas tran end4 max err4 from=29u to=30u
 
 * Recovery is the last downward crossing of the 1 mV band after INP returns. A case that never
 * leaves the band reads 0, and one still outside it at the end of the run reads 100 us.
 foreach case 1 2 3 4
-  meas tran peak$case max err$case from=12.01u to=40u
+  meas tran peak$case max err$case from=12.01u to=30u
 end
 if end1 gt 1
   let up10_us = 100
@@ -80,7 +82,7 @@ else
   if peak1 lt 1
     let up10_us = 0
   else
-    meas tran back1 when err1=1 fall=last from=12.01u to=40u
+    meas tran back1 when err1=1 fall=last from=12.01u to=30u
     let up10_us = (back1 - 12.01e-6)*1e6
   end
 end
@@ -90,7 +92,7 @@ else
   if peak2 lt 1
     let down10_us = 0
   else
-    meas tran back2 when err2=1 fall=last from=12.01u to=40u
+    meas tran back2 when err2=1 fall=last from=12.01u to=30u
     let down10_us = (back2 - 12.01e-6)*1e6
   end
 end
@@ -100,7 +102,7 @@ else
   if peak3 lt 1
     let up100_us = 0
   else
-    meas tran back3 when err3=1 fall=last from=12.01u to=40u
+    meas tran back3 when err3=1 fall=last from=12.01u to=30u
     let up100_us = (back3 - 12.01e-6)*1e6
   end
 end
@@ -110,7 +112,7 @@ else
   if peak4 lt 1
     let down100_us = 0
   else
-    meas tran back4 when err4=1 fall=last from=12.01u to=40u
+    meas tran back4 when err4=1 fall=last from=12.01u to=30u
     let down100_us = (back4 - 12.01e-6)*1e6
   end
 end

@@ -49,6 +49,7 @@ bnullr inqo 0 i = v(null_on)*200u*tanh(100*(v(outro) - v(refro)))
 
 .control
 set num_threads=1
+save inpo inqo out outr outo outro
 op
 
 * hold the SEN-low inputs where the nulling loop put them, then open the loop for the AC run

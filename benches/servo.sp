@@ -37,6 +37,7 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
+save vcmp vsteer
 op
 ac dec 40 10 100meg
 let loop = -v(vcmp)/v(vsteer)

@@ -205,11 +205,69 @@ Curves
 Layout
 ------
 
-Only the core (ibuf, cmp and integ) is drawn. It is 147 um by 178 um, made by ``layout/core.py`` from the kit's PCells, DRC-clean and matched to its schematic in ``signoff/core.toml``. The other blocks have no layout yet, so posnull cannot be placed as one cell yet and its pin positions are not fixed.
+posnull is drawn whole: one block of 275.0 um by 288.6 um (79,359 um2), made by ``layout/posnull.py`` from the blocks that ``layout/core.py``, ``bias.py``, ``tz.py``, ``zcomp.py``, ``obuf.py``, ``gsw.py`` and ``rnet.py`` draw with the kit's PCells. It is DRC-clean and matched to its schematic in ``signoff/posnull.toml`` and ``signoff/amplifier.toml``, and every row above simulates it extracted. The core and rnet sit in a left column, tz, zcomp, obuf and the gain switches in a right column, with a routing channel between them, and a ring of substrate ties on VSS surrounds the block. The plan's target of 50,000 um2 is not met (``signoff/pending``).
+
+Every pin is a Metal4 pin on the left or right edge, its position measured up from the bottom edge (``build/gds/posnull_pins.txt``, written by ``layout/posnull.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - position
+     - width
+   * - SEN
+     - left
+     - 8.5 um
+     - 0.3 um
+   * - G50
+     - left
+     - 9.4 um
+     - 0.3 um
+   * - G10
+     - left
+     - 10.3 um
+     - 0.3 um
+   * - IBIAS
+     - left
+     - 11.2 um
+     - 0.3 um
+   * - VSS
+     - left
+     - 12.9 um
+     - 2 um
+   * - VDD
+     - left
+     - 15.5 um
+     - 2 um
+   * - OUT
+     - right
+     - 5.8 um
+     - 0.3 um
+   * - REF
+     - right
+     - 6.7 um
+     - 0.3 um
+   * - INP
+     - right
+     - 7.6 um
+     - 0.3 um
+   * - Z
+     - right
+     - 131.4 um
+     - 0.3 um
+
+Wiring capacitance from the whole amplifier's extraction against the same nets in the blocks extracted alone (``make wiring``, ``layout/wiring.py``): Z 81.3 fF, of which 19.5 fF is wiring (budget 50 fF); INN 367.3 fF, of which 5.7 fF is wiring beyond the core (budget 100 fF); OUT 259.6 fF, of which 194.1 fF is beyond the gain switches, most of it obuf's own output and its isolated well (budget 300 fF).
+
+.. figure:: plots/posnull_layout.png
+
+   posnull layout, drawn from ``build/gds/posnull.gds`` by ``layout/picture.py`` (``make layout-picture``).
+
+The core alone (ibuf, cmp and integ) is 147 um by 178 um and is signed off on its own in ``signoff/core.toml``.
 
 .. figure:: plots/core_layout.png
 
-   Core layout, drawn from ``build/gds/core.gds`` by ``layout/picture.py`` (``make layout-picture``).
+   Core layout, drawn from ``build/gds/core.gds`` by ``layout/picture.py``.
 
 Use
 ---

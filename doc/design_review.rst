@@ -91,8 +91,8 @@ The first cut met every binding row, but only as a servo-corrected DC amplifier.
    * - F3
      - Benches read one best-case point and the function gain 4.9 us after the step.
      - serious
-     - The band bench reads the fast path: gain at 1 MHz, peaking against it, and the step 1 us after its edge.
-     - ``band`` bench, rows band_err_1m, band_step_1us and band_bw_cm.
+     - The band bench reads the fast path: gain at 1 MHz, peaking against it and the bandwidth over the common-mode range; the band_step bench reads the step 1 us after its edge.
+     - ``band`` bench, rows band_err_1m and band_bw_cm; ``band_step`` bench, row band_step_1us.
    * - F4
      - The output range was not stated.
      - serious

@@ -27,7 +27,7 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red", "sf_hot": 
            "fs_cold": "tab:green"}
 SIZE = (6.4, 4.2)
 DPI = 100
-LAYOUT = ROOT / "doc" / "core_layout.png"
+LAYOUTS = [ROOT / "doc" / "posnull_layout.png", ROOT / "doc" / "core_layout.png"]
 
 # OUT - REF beyond which a SEN-low offset sample was not nulled
 NULLED_MV = 20
@@ -154,6 +154,8 @@ def netlist_label(folder):
     if not path.is_file():
         raise InputError(f"{path}: missing")
     cells = EXTRACTED.findall(path.read_text(errors="replace"))
+    if "posnull" in cells:
+        return "whole amplifier extracted"
     return f"{' and '.join(cells)} extracted" if cells else "schematic"
 
 
@@ -196,7 +198,8 @@ def limit_text(spec):
 
 def netlist_text(values, labels, bench):
     kinds = {value.netlist for value in values}
-    if kinds == {"schematic"} and bench in labels:
+    # signoff writes "schematic" or "layout"; the run's cells.spice says which cells were extracted
+    if len(kinds) == 1 and kinds <= {"schematic", "layout"} and bench in labels:
         return labels[bench]
     return ", ".join(sorted(kinds))
 
@@ -563,19 +566,20 @@ def plot_power(run, folder):
 
 
 def plot_layout(run, folder):
-    if not LAYOUT.is_file():
-        raise InputError(f"{LAYOUT}: missing")
-    with Image.open(LAYOUT) as picture:
-        height = int(SIZE[1] * DPI)
-        width = round(picture.width * height / picture.height)
-        small = picture.convert("RGB").resize((width, height), Image.LANCZOS)
-    # the drawn layers need fewer colours than the plots to stay small
-    small.quantize(colors=64).save(Path(folder) / "core_layout.png", optimize=True)
+    for layout in LAYOUTS:
+        if not layout.is_file():
+            raise InputError(f"{layout}: missing")
+        with Image.open(layout) as picture:
+            height = int(SIZE[1] * DPI)
+            width = round(picture.width * height / picture.height)
+            small = picture.convert("RGB").resize((width, height), Image.LANCZOS)
+        # the drawn layers need fewer colours than the plots to stay small
+        small.quantize(colors=64).save(Path(folder) / layout.name, optimize=True)
 
 
 PLOTS = {"closed_loop": plot_closed_loop, "offset_histogram": plot_offset, "settling": plot_settling,
          "step": plot_step, "psrr": plot_psrr, "noise": plot_noise, "ranges": plot_ranges,
-         "power": plot_power, "core_layout": plot_layout}
+         "power": plot_power, "layouts": plot_layout}
 SOURCES = {"closed_loop": "ac", "offset_histogram": "offset", "settling": "settle", "step": "func",
            "psrr": "psrr", "noise": "noise", "ranges": "swing", "power": "settle"}
 

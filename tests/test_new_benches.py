@@ -34,6 +34,7 @@ def test_band_tail_at_1_mhz_and_after_a_step(a):
     figures, _ = run("band", tail_a=a, tail_tau=tau, pole_hz="300meg")
     expected = tail_gain(a, tau, 1e6) * second_order(1e6, 300e6, 0.5)
     assert close(figures["err_1m_pct"], 100 * (expected - 1), 0.03)
+    figures, _ = run("band_step", tail_a=a, tail_tau=tau, pole_hz="300meg")
     step = (1 - a * math.exp(-1e-6 / tau)) / (1 - a * math.exp(-20e-6 / tau))
     assert close(figures["step_1us_pct"], 100 * (step - 1), 0.03)
 

@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import sys
 from pathlib import Path
@@ -34,6 +35,14 @@ def test_worst_of_each_row(values_file):
     # 9.55 is nearer its limit than 10.4, though further from the middle
     assert rows["function"][3:5] == ["9.55", "ss_cold"]
     assert rows["noise_1m"][3:5] == ["18.4 nV/rtHz, unmet", "ss_cold"]
+
+
+def test_netlist_of_rows_on_the_layout():
+    specs, _, benches = plots.read_config(CASES / "limits.toml")
+    values = [dataclasses.replace(value, netlist="layout") for value in plots.read_values(CASES / "values.csv")]
+    lines = plots.row_table(specs, values, {"offset": "whole amplifier extracted"}, benches)
+    assert "     - whole amplifier extracted" in lines
+    assert "     - layout" in lines
 
 
 @pytest.mark.parametrize("values_file", ["values.csv", "values_reversed.csv"])
@@ -81,6 +90,7 @@ def test_garbled_values_in_a_run_fail(tmp_path, capsys):
 def test_netlist_label_from_cells():
     assert plots.netlist_label(CASES / "extracted") == "core extracted"
     assert plots.netlist_label(CASES / "schematic") == "schematic"
+    assert plots.netlist_label(CASES / "whole") == "whole amplifier extracted"
     with pytest.raises(plots.InputError, match="cells.spice"):
         plots.netlist_label(CASES)
 

@@ -165,7 +165,7 @@ make test       # the project's own tests (pytest)
 
 Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest, numpy, scipy, matplotlib). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-CI (`.ci/run`) runs `make setup`, `make signoff`, `make datasheet` and `make test` in a fresh clone. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from that sign-off run (doc/plots.py). `make signoff` first draws and extracts the core (`make core-layout`: the GDS, its LVS netlist and the extracted netlist with the wells, all in build/). The whole CI run took 2381 s (40 minutes) on this machine, most of it the overload, band and instrumentation-amplifier transients with the core extracted and the 150 samples each of the offset and inamp_match benches.
+CI (`.ci/run`) runs `make setup`, `make signoff`, `make wiring`, `make datasheet` and `make test` in a fresh clone. `make signoff` first draws every block and posnull whole, and extracts them (`make layouts`: the GDS files, their LVS netlists and the extracted netlists with the isolated wells added back, all in build/). `make wiring` prints the wiring capacitance of Z, INN and OUT from those extractions. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from the sign-off run (doc/plots.py). CI_TIME_SENTENCE
 
 While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise). `make review` runs the design-review rows of review/review.toml and review/review_r3.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (review/crossings.toml). Both copy signoff's table to review/results/ and are summarised in review/README.md and doc/design_review.rst. At the crossings every row holds except the plan's Z-mirror pole budget, which is on the pending list.
 
@@ -178,11 +178,11 @@ The model checks gave, at tt on the sheets (`make checks`): drain junction capac
 | cells/*.sch, *.sym | leaf cells as xschem sheets: bias, ibuf, tz, zcomp, zpair, obuf, cmp, integ, gsw |
 | cells/rnet.py, rnet.spice | feedback network, 100 rppd units typed out by the script |
 | spice/core.spice, posnull.spice | hand-written levels above the leaves |
-| layout/ | the core's layout script, its LVS netlist and wells scripts, the kit-rule measurement and the layout picture |
+| layout/ | one KLayout script a block (core.py, bias.py, tz.py, zcomp.py, obuf.py, gsw.py, rnet.py, zpair.py, integ.py, with the row engine rows.py that they share), the assembly posnull.py, the LVS netlist and wells scripts, the wiring measurement (wiring.py), the kit-rule measurement and the layout pictures |
 | benches/ | ngspice decks, one per bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the benches' measurements (against behavioural stand-ins in tests/cases), of the rnet script, the mismatch freezer, the kit-rule measurement and the layout netlist scripts; tests/faults holds the planted faults (a mirror gate label in tz, the switched Cz drawn at twice its side in zcomp, and a well tie in the layout); tests/test_model.py and tests/test_plots.py test the model and the datasheet script |
+| tests/ | pytest tests of the benches' measurements (against behavioural stand-ins in tests/cases), of the rnet script, the mismatch freezer, the kit-rule measurement, the wiring measurement and the layout netlist scripts; tests/faults holds the planted faults (a mirror gate label in tz, the switched Cz drawn at twice its side in zcomp, and a well tie in the layout); tests/test_model.py and tests/test_plots.py test the model and the datasheet script |
 | review/ | design-review and crossing configurations, their decks and their recorded tables |
-| doc/ | the datasheet (datasheet.rst, its generated table and plots, plots.py), design review table, the design failures met, the core layout picture |
+| doc/ | the datasheet (datasheet.rst, its generated table and plots, plots.py), design review table, the design failures met, the layout pictures of the core and of posnull |
 | model/ | the behavioural model (posnull_model.py) and the model bench that builds it from block decks at each corner (bench.py) |
 | spice/inamp.spice, benches/inamp*.sp | the instrumentation amplifier and its benches (doc/inamp.rst) |
