@@ -53,9 +53,6 @@ x100 vdd 0 inp100 inm100 outp100 outm100 ibp100 ibm100 low low sen inamp
 
 .control
 set num_threads=1
-* ngspice's own solver: the sign-off options choose KLU, with which the transient operating point
-* below took 5,035 Newton iterations against 1,344 (inamp_range at tt, run by hand)
-option sparse
 
 * Newton iteration does not find the operating point with the REF pins joined (the servo loops
 * with no fixed REF), so every analysis starts from a 100 us transient instead. The servo has

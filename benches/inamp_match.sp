@@ -21,9 +21,6 @@ xamp vdd 0 inp inm outp outm ibp ibm high low sen inamp
 
 .control
 set num_threads=1
-* ngspice's own solver: the sign-off options choose KLU, with which the transient operating point
-* below took 5,035 Newton iterations against 1,344 (inamp_range at tt, run by hand)
-option sparse
 
 * Operating point from a 100 us transient, as in inamp.sp. keepopinfo leaves it beside the AC
 * results, so that one transient serves both.

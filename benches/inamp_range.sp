@@ -49,9 +49,6 @@ xdown down vdd sen high low down_outa down_outb down_ina down_inb pair
 
 .control
 set num_threads=1
-* ngspice's own solver: the sign-off options choose KLU, with which the transient operating point
-* below took 5,035 Newton iterations against 1,344 (inamp_range at tt, run by hand)
-option sparse
 
 * operating point from a 100 us transient, as in inamp.sp
 optran 0 0 0 1u 100u 0

@@ -43,9 +43,6 @@ x100 vdd 0 inp100 inm100 outp100 outm100 ibp100 ibm100 low low sen inamp
 
 .control
 set num_threads=1
-* ngspice's own solver: the sign-off options choose KLU, with which the transient operating point
-* below took 5,035 Newton iterations against 1,344 (inamp_range at tt, run by hand)
-option sparse
 
 * operating point from a 100 us transient, as in inamp.sp
 optran 0 0 0 1u 100u 0

@@ -18,8 +18,6 @@ xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull
 
 .control
 set num_threads=1
-* ngspice has no noise analysis with the KLU solver that the sign-off options choose
-option sparse
 op
 * one frequency point, because measure does not work on noise plots
 noise v(out) vinp lin 1 1meg 1meg

@@ -129,7 +129,7 @@ The two skewed corners set the largest raw offset of the input buffer.
 Results
 -------
 
-Every figure comes from ngspice runs of the testbenches in ``benches/`` under signoff, with the kit's models. Each run simulates the core (ibuf, cmp and integ) extracted from its layout, with its two isolated p-wells added back as capacitors, and the other blocks from their sheets with estimated wire loads. signoff prints such rows as "schematic", because it calls a row extracted only when every block of the bench is drawn (a 'tool:' row in ``signoff/pending``), so the tables below say "core extracted". Each row gives the typical value at tt and the worst value over the corners, that is the one nearest its limit. For the offset each corner gives the mean minus and plus 3 sigma of 30 mismatch samples.
+Every figure comes from ngspice runs of the testbenches in ``benches/`` under signoff, with the kit's models. Each run simulates the whole amplifier extracted from its layout (``build/gds/posnull.gds``), with the four isolated p-wells of the core and obuf added back as capacitors, so the tables below say "whole amplifier extracted". Each row gives the typical value at tt and the worst value over the corners, that is the one nearest its limit. For the offset each corner gives the mean minus and plus 3 sigma of 30 mismatch samples.
 
 .. include:: datasheet_table.rst
    :start-after: .. part rows

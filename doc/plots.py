@@ -198,8 +198,9 @@ def limit_text(spec):
 
 def netlist_text(values, labels, bench):
     kinds = {value.netlist for value in values}
-    # signoff writes "schematic" or "layout"; the run's cells.spice says which cells were extracted
-    if len(kinds) == 1 and kinds <= {"schematic", "layout"} and bench in labels:
+    # signoff writes "schematic", "layout" or "configured" (extracted netlists that the configuration
+    # names); the run's cells.spice says which cells were extracted
+    if len(kinds) == 1 and kinds <= {"schematic", "layout", "configured"} and bench in labels:
         return labels[bench]
     return ", ".join(sorted(kinds))
 

@@ -1,7 +1,11 @@
 # drawn blocks: layouts, LVS schematics and extracted netlists with the isolbox wells
 CORE_LEAVES := build/netlist/ibuf.spice build/netlist/cmp.spice build/netlist/integ.spice
 CORE_TOP := spice/core.spice
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
+# The kit's PCell library writes a preprocessed module to a fixed name in the temporary folder and
+# removes it once loaded, so two KLayout runs at once (signoff builds its faults side by side) can
+# lose it; each checkout gives its KLayout runs a temporary folder of its own.
+KLAYOUT_TMP := $(abspath build/klayout-tmp)
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 DRAWN := bias tz zcomp zpair obuf gsw rnet integ
 POSNULL_NETLISTS := $(CORE_LEAVES) $(CORE_TOP) build/netlist/bias.spice build/netlist/tz.spice \
 	build/netlist/zcomp.spice build/netlist/obuf.spice build/netlist/gsw.spice cells/rnet.spice spice/posnull.spice

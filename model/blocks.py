@@ -4,9 +4,6 @@ from pathlib import Path
 
 import numpy as np
 
-# ngspice runs no noise analysis with the KLU solver that the sign-off options may choose
-NOISE_SOLVER = "option sparse"
-
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "posnull.spice"
 
@@ -156,7 +153,7 @@ def obuf_deck(placer, header, netlist, vdd):
         pins = {"G10": f"g10{copy}", "G50": f"g50{copy}"}
         lines += [placer.line("xrnet", copy), placer.line("xg10", copy, nets=pins),
                   placer.line("xg50", copy, nets=pins)]
-    lines += ["", ".control", "set num_threads=1", NOISE_SOLVER, "set wr_singlescale", "set wr_vecnames", "op"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
     for gain in GAINS:
         lines += [f"let r1_g{gain} = 0.01/i(vref_n{gain})", f"let r2_g{gain} = 0.01/i(vout_n{gain})",
                   f"print r1_g{gain} r2_g{gain}"]
@@ -197,7 +194,7 @@ def core_deck(placer, header, netlist, vdd):
               cell_line(placer, "xload", "integ", {"VDD": "vdd", "VSS": "0", "VC": "ep", "VM": "vm",
                                                    "ICP": "vdd", "ICN": "0", "SEN": "sen",
                                                    "PB": "pb", "NB": "ibias"}), ""]
-    lines += [".control", "set num_threads=1", NOISE_SOLVER, "set wr_singlescale", "set wr_vecnames", "op",
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
               "let vos_v = v(inn) - v(inp)", "let idp_a = i(vmp)", "let idn_a = i(vmn)",
               "print vos_v idp_a idn_a", ""]
     lines += ["alter @vinp[acmag] = 1", "ac dec 20 1k 1g"]
@@ -249,7 +246,7 @@ def tz_deck(placer, header, netlist, vdd, idp, idn, zq):
     lines += [f"idp_q dp_q 0 dc {mean:.6e} ac 1", f"idn_q vdd dn_q {mean:.6e}", placer.line("xtz", "_q"),
               "rq z_q zs_q 1 noisy=0", f"vz_q zs_q 0 {zq:.6f}", ""]
 
-    lines += [".control", "set num_threads=1", NOISE_SOLVER, "set wr_singlescale", "set wr_vecnames", "op",
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
               "let dz_a = (v(z_q) - v(zs_q))/1", "print dz_a"]
     for gain in GAINS:
         lines += [""] + gain_pins(gain, vdd) + ["ac dec 20 1k 1g"]

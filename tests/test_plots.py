@@ -37,12 +37,13 @@ def test_worst_of_each_row(values_file):
     assert rows["noise_1m"][3:5] == ["18.4 nV/rtHz, unmet", "ss_cold"]
 
 
-def test_netlist_of_rows_on_the_layout():
+@pytest.mark.parametrize("kind", ["layout", "configured"])
+def test_netlist_of_rows_on_the_layout(kind):
     specs, _, benches = plots.read_config(CASES / "limits.toml")
-    values = [dataclasses.replace(value, netlist="layout") for value in plots.read_values(CASES / "values.csv")]
+    values = [dataclasses.replace(value, netlist=kind) for value in plots.read_values(CASES / "values.csv")]
     lines = plots.row_table(specs, values, {"offset": "whole amplifier extracted"}, benches)
     assert "     - whole amplifier extracted" in lines
-    assert "     - layout" in lines
+    assert f"     - {kind}" in lines
 
 
 @pytest.mark.parametrize("values_file", ["values.csv", "values_reversed.csv"])

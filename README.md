@@ -18,7 +18,7 @@ posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous of
 
 ## Results
 
-The figures come from the sign-off run of CI (`make signoff`, which runs `signoff run` on signoff/posnull.toml and signoff/core.toml). The core (ibuf, cmp and integ) is drawn, and every row of the amplifier simulates it extracted from its layout, with its two isolated p-wells added back as capacitors. The other blocks (bias, tz, zcomp, obuf, gsw, rnet) are simulated from their sheets with estimated wire loads. signoff prints such rows as "on the schematic", because it calls a row extracted only when every block is drawn (a 'tool:' line in the pending list). Each row is judged at the five locked corners (tt, ss_cold, ff_hot, sf_hot, fs_cold), the offset row with 30 mismatch samples at each. The figure given is the worst over the corners.
+The figures come from the sign-off run of CI (`make signoff`, which runs `signoff run` on signoff/posnull.toml, signoff/amplifier.toml and signoff/core.toml). posnull is drawn whole, and every row simulates the whole amplifier extracted from its layout (build/gds/posnull.gds, extracted by signoff), with the four isolated p-wells of the core and obuf added back as capacitors (a 'tool:' line in the pending list says why). Each row is judged at the five locked corners (tt, ss_cold, ff_hot, sf_hot, fs_cold), the offset row with 30 mismatch samples at each. The figure given is the worst over the corners.
 
 | row | limit | result | worst corner | netlist | bench |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The project adds rows of its own, judged the same way:
 
 Every row that is not met, and every part of the specification that is not built yet, stands in [signoff/pending](signoff/pending), which CI prints. The overload recovery misses its own 2 us at every corner (3.4 us at ss_cold to 5.2 us at sf_hot). The three attempts at it are in doc/failures.rst.
 
-The same netlist runs with the servo on and off side by side in the func bench (same CI run, core extracted). The uncompensated amplifier shows the raw buffer offset and the followers' gain loss.
+The same netlist runs with the servo on and off side by side in the func bench (same CI run, whole amplifier extracted). The uncompensated amplifier shows the raw buffer offset and the followers' gain loss.
 
 | corner | gain, servo on | offset, servo on | gain, servo off | offset, servo off |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The offset servo crosses over between 97 kHz (sf_hot) and 152 kHz (fs_cold) with
 
 ### Instrumentation amplifier rows
 
-Own rows of the instrumentation amplifier (doc/inamp.rst), from the same CI sign-off run, core extracted and the other blocks from their sheets. The offset and rejection rows take 30 mismatch samples at each corner.
+Own rows of the instrumentation amplifier (doc/inamp.rst), from the same CI sign-off run, with both amplifiers extracted whole. The offset and rejection rows take 30 mismatch samples at each corner.
 
 | row | limit | result | worst corner | bench |
 |---|---|---|---|---|
@@ -118,7 +118,7 @@ The core alone is 147 um x 178 um (26,100 um2), and signoff/core.toml signs it o
 
 ## Model
 
-model/posnull_model.py describes posnull as a current-feedback loop: the closed-loop gain is G T / (T + R2 + G Zinn) with T = A K Zt, where Zt is Rt in parallel with the lead resistor and Cz at Z, plus the buffer's gain and the servo around it. The model bench (`python3 model/bench.py`, a signoff command bench) simulates the blocks at each corner with the core extracted, reads Rinv, the buffer gain with the servo open and closed, Rt, Cz for each gain setting, A, the mirror ratio and poles, the servo crossover and the noise densities, and compares the model's gain-10 bandwidth with the whole amplifier's AC in the same run (row model_bw). It also prints the model's gain against bandwidth, DC gain error, residual offset, settling and noise (model/README.md).
+model/posnull_model.py describes posnull as a current-feedback loop: the closed-loop gain is G T / (T + R2 + G Zinn) with T = A K Zt, where Zt is Rt in parallel with the lead resistor and Cz at Z, plus the buffer's gain and the servo around it. The model bench (`python3 model/bench.py`, a signoff command bench) simulates the blocks at each corner, each extracted from its own layout, reads Rinv, the buffer gain with the servo open and closed, Rt, Cz for each gain setting, A, the mirror ratio and poles, the servo crossover and the noise densities, and compares the model's gain-10 bandwidth with the whole amplifier's AC in the same run (row model_bw). It also prints the model's gain against bandwidth, DC gain error, residual offset, settling and noise (model/README.md).
 
 ## Instrumentation amplifier
 
@@ -159,7 +159,7 @@ No pin state opens the feedback loop.
 Two commands do all the set-up on a fresh machine of this project's kind and then run:
 
 ```
-make signoff    # netlists the sheets, then signoff run on every configuration in signoff/
+make signoff    # netlists the sheets, draws and extracts every block, then signoff run on every configuration in signoff/
 make test       # the project's own tests (pytest)
 ```
 
