@@ -205,7 +205,7 @@ Curves
 Layout
 ------
 
-posnull is drawn whole: one block of 275.0 um by 288.6 um (79,359 um2), made by ``layout/posnull.py`` from the blocks that ``layout/core.py``, ``bias.py``, ``tz.py``, ``zcomp.py``, ``obuf.py``, ``gsw.py`` and ``rnet.py`` draw with the kit's PCells. It is DRC-clean and matched to its schematic in ``signoff/posnull.toml`` and ``signoff/amplifier.toml``, and every row above simulates it extracted. The core and rnet sit in a left column, tz, zcomp, obuf and the gain switches in a right column, with a routing channel between them, and a ring of substrate ties on VSS surrounds the block. The plan's target of 50,000 um2 is not met (``signoff/pending``).
+posnull is drawn whole: one block of 275.0 um by 288.6 um (79,359 um2), made by ``layout/posnull.py`` from the blocks that ``layout/core.py``, ``bias.py``, ``tz.py``, ``zcomp.py``, ``obuf.py``, ``gsw.py`` and ``rnet.py`` draw with the kit's PCells. It and every block drawn on its own are DRC-clean and matched to their schematics in ``signoff/amplifier.toml``, and every row above simulates posnull extracted. The core and rnet sit in a left column, tz, zcomp, obuf and the gain switches in a right column, with a routing channel between them, and a ring of substrate ties on VSS surrounds the block. The plan's target of 50,000 um2 is not met (``signoff/pending``).
 
 Every pin is a Metal4 pin on the left or right edge, its position measured up from the bottom edge (``build/gds/posnull_pins.txt``, written by ``layout/posnull.py``).
 

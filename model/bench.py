@@ -57,14 +57,16 @@ def run(folder, name, text, figures=()):
 
 
 def simulate(folder, header, netlist, vdd):
-    placer = blocks.Placer(blocks.TOP.read_text(), Path(netlist).read_text())
+    cells_text = Path(netlist).read_text()
+    placer = blocks.Placer(blocks.TOP.read_text(), cells_text)
     results = {}
     results["obuf"] = run(folder, "obuf", blocks.obuf_deck(placer, header, netlist, vdd), FIGURES["obuf"])
     results["core"] = run(folder, "core", blocks.core_deck(placer, header, netlist, vdd), FIGURES["core"])
     core, obuf = results["core"], results["obuf"]
     tz = blocks.tz_deck(placer, header, netlist, vdd, core["idp_a"], core["idn_a"], obuf["zq_v"])
     results["tz"] = run(folder, "tz", tz, FIGURES["tz"])
-    results["amp"] = run(folder, "amp", blocks.amp_deck(header, netlist, vdd), FIGURES["amp"])
+    results["amp"] = run(folder, "amp", blocks.amp_deck(header, netlist, vdd, blocks.defines(cells_text, "posnull")),
+                         FIGURES["amp"])
     return results
 
 

@@ -258,10 +258,16 @@ def tz_deck(placer, header, netlist, vdd, idp, idn, zq):
     return "\n".join(lines) + "\n"
 
 
-def amp_deck(header, netlist, vdd):
-    """The whole amplifier at gain 10, as the ac bench drives it."""
+def defines(cells_text, cell):
+    """Whether a netlist holds a subcircuit of that name."""
+    return re.search(rf"^\.subckt\s+{re.escape(cell)}\s", cells_text, re.M | re.I) is not None
+
+
+def amp_deck(header, netlist, vdd, whole=False):
+    """The whole amplifier at gain 10, as the ac bench drives it: the netlist's own posnull where it
+    has one (the whole amplifier extracted), else the top level over the netlist's blocks."""
     lines = deck_head("posnull model: whole amplifier at gain 10", header, netlist)
-    lines += [f".include {TOP}", "",
+    lines += ([] if whole else [f".include {TOP}"]) + ["",
               "vdd vdd 0 {vdd}", "vinp inp_src 0 dc {vdd/2} ac 1", "rinp inp_src inp 1k",
               "vref ref_src 0 {vdd/2}", "rref ref_src ref 1", "ibias vdd ibias 20u",
               "rbias vdd ibias 10meg", "vsen sen 0 {vdd}", "vg10 g10 0 {vdd}", "vg50 g50 0 0",

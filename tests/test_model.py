@@ -376,6 +376,14 @@ def test_decks_use_the_signoff_files_and_one_thread():
     assert "idp_t dp_t 0 9.800000e-05" in decks[2]
 
 
+def test_whole_amplifier_from_the_netlist_where_it_has_one():
+    assert f".include {blocks.TOP}" in blocks.amp_deck("H.spice", "N.spice", 3.3)
+    assert f".include {blocks.TOP}" not in blocks.amp_deck("H.spice", "N.spice", 3.3, whole=True)
+    assert blocks.defines("* posnull\n.SUBCKT posnull VDD VSS\n.ends\n", "posnull")
+    assert not blocks.defines(".subckt posnull_open VDD VSS\n.ends\n", "posnull")
+    assert not blocks.defines("* .subckt posnull VDD\n", "posnull")
+
+
 # the bench, from block results to figures
 
 def write_table(path, frequency, columns):

@@ -22,35 +22,36 @@ The figures come from the sign-off run of CI (`make signoff`, which runs `signof
 
 | row | limit | result | worst corner | netlist | bench |
 |---|---|---|---|---|---|
-| offset, mean plus and minus 3 sigma | within 4 mV | 2.17 mV | ss_cold | core extracted | benches/offset.sp |
-| gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | core extracted | benches/gain.sp |
-| bw_g10 | at least 20 MHz | 34.2 MHz | ss_cold | core extracted | benches/ac.sp |
-| psrr_1k | at least 45 dB | 76.1 dB | sf_hot | core extracted | benches/psrr.sp |
-| psrr_1m | at least 20 dB | 36.6 dB | ss_cold | core extracted | benches/psrr.sp |
-| settle, offset at 20 us less its final value | within 1 mV | 0.011 mV | sf_hot | core extracted | benches/settle.sp |
-| power at 3.3 V | at most 5 mW | 3.75 mW | tt | core extracted | benches/power.sp |
-| bw_g100 (stretch) | at least 5 MHz | 6.70 MHz | ss_cold | core extracted | benches/ac.sp |
-| noise_1m (stretch) | at most 15 nV/rtHz | 18.4 nV/rtHz, unmet | sf_hot | core extracted, .noise | benches/noise.sp |
-| function_tt, gain of a 40 mV step | 9.5 to 10.5 | 10.03 | tt | core extracted | benches/func.sp |
-| function, every corner | 9.5 to 10.5 | 10.04 | ss_cold | core extracted | benches/func.sp |
-| stability_cfoa, peaking at gain 10 | at most 1 dB | 0.50 dB | ff_hot | core extracted | benches/ac.sp |
-| stability_servo, phase margin | at least 60 deg | 67.2 deg | ss_cold | core extracted, second integrator from its sheet | benches/servo.sp |
-| model_bw, model against transistors on gain-10 bandwidth | within 15 % | -8.5 % | sf_hot | core extracted, model | model/bench.py |
+| offset, mean plus and minus 3 sigma | within 4 mV | -2.34 mV | ss_cold | whole amplifier extracted | benches/offset.sp |
+| gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | whole amplifier extracted | benches/gain.sp |
+| bw_g10 | at least 20 MHz | 32.6 MHz | ss_cold | whole amplifier extracted | benches/ac.sp |
+| psrr_1k | at least 45 dB | 75.5 dB | sf_hot | whole amplifier extracted | benches/psrr.sp |
+| psrr_1m | at least 20 dB | 36.0 dB | ss_cold | whole amplifier extracted | benches/psrr.sp |
+| settle, offset at 20 us less its final value | within 1 mV | 0.010 mV | sf_hot | whole amplifier extracted | benches/settle.sp |
+| power at 3.3 V | at most 5 mW | 3.75 mW | tt | whole amplifier extracted | benches/power.sp |
+| bw_g100 (stretch) | at least 5 MHz | 5.45 MHz | ss_cold | whole amplifier extracted | benches/ac.sp |
+| noise_1m (stretch) | at most 15 nV/rtHz | 18.3 nV/rtHz, unmet | sf_hot | whole amplifier extracted, .noise | benches/noise.sp |
+| function_tt, gain of a 40 mV step | 9.5 to 10.5 | 10.03 | tt | whole amplifier extracted | benches/func.sp |
+| function, every corner | 9.5 to 10.5 | 10.04 | ss_cold | whole amplifier extracted | benches/func.sp |
+| stability_cfoa, peaking at gain 10 | at most 1 dB | 0.40 dB | ff_hot | whole amplifier extracted | benches/ac.sp |
+| stability_servo, phase margin | at least 60 deg | 67.2 deg | ss_cold | every block extracted from its own layout, the loop broken between the core and integ | benches/servo.sp |
+| model_bw, model against transistors on gain-10 bandwidth | within 15 % | -12.1 % | sf_hot | whole amplifier extracted; blocks extracted from their own layouts; model | model/bench.py |
 
 The project adds rows of its own, judged the same way:
 
 | row | limit | result | worst corner | bench |
 |---|---|---|---|---|
 | band_err_1m, gain at 1 MHz against 10, servo closed | within 1.5 % | -1.05 % | ss_cold | benches/band.sp |
-| band_step_1us, 40 mV step 1 us after its edge against 20 us | within 1.5 % | -0.99 % | sf_hot | benches/band.sp |
-| band_bw_cm, least gain-10 bandwidth at vdd/2 and vdd/2 -/+ 0.2 V | at least 20 MHz | 28.1 MHz | ss_cold | benches/band.sp |
+| band_step_1us, 40 mV step 1 us after its edge against 20 us | within 1.5 % | -0.98 % | sf_hot | benches/band_step.sp |
+| band_bw_cm, least gain-10 bandwidth at vdd/2 and vdd/2 -/+ 0.2 V | at least 20 MHz | 26.9 MHz | ss_cold | benches/band.sp |
 | function_offset, offset of the function transient | within 1 mV | -0.17 mV | ff_hot | benches/func.sp |
 | powerup100_offset, offset 20 us after power-up at gain 100 | within 1 mV | -0.20 mV | ff_hot | benches/powerup100.sp |
-| overrange_recovery, back within 1 mV after 10 us beyond range | at most 2 us | 5.19 us, unmet | sf_hot | benches/overrange.sp |
+| overrange_recovery, back within 1 mV after 10 us beyond range | at most 2 us | 5.20 us, unmet | sf_hot | benches/overrange.sp |
 | swing_high and swing_low, output range around REF | beyond +/- 0.3 V | +0.61 and -0.42 V | ss_cold | benches/swing.sp |
 | core_offset (signoff/core.toml, extracted, SIGNOFF PASS), INN - INP of the core alone | within 1 mV | -0.10 mV | ff_hot | benches/core.sp |
+| amplifier_bw_g10 (signoff/amplifier.toml, whole amplifier extracted, SIGNOFF PASS, at tt, ss_cold and ff_hot) | at least 20 MHz | 32.6 MHz | ss_cold | benches/ac.sp |
 
-Every row that is not met, and every part of the specification that is not built yet, stands in [signoff/pending](signoff/pending), which CI prints. The overload recovery misses its own 2 us at every corner (3.4 us at ss_cold to 5.2 us at sf_hot). The three attempts at it are in doc/failures.rst.
+Every row that is not met, and every part of the specification that is not built yet, stands in [signoff/pending](signoff/pending), which CI prints. The overload recovery misses its own 2 us at every corner (3.4 us at ss_cold to 5.2 us at sf_hot, whole amplifier extracted). The three attempts at it are in doc/failures.rst.
 
 The same netlist runs with the servo on and off side by side in the func bench (same CI run, whole amplifier extracted). The uncompensated amplifier shows the raw buffer offset and the followers' gain loss.
 
@@ -70,16 +71,16 @@ Own rows of the instrumentation amplifier (doc/inamp.rst), from the same CI sign
 
 | row | limit | result | worst corner | bench |
 |---|---|---|---|---|
-| inamp_offset, mean plus and minus 3 sigma | within 4 mV | -2.52 to +2.66 mV | ss_cold | benches/inamp_match.sp |
-| inamp_cmrr_1k, least sample | at least 60 dB | 89.1 dB | sf_hot | benches/inamp_match.sp |
-| inamp_cmrr_1m, least sample | at least 40 dB | 64.8 dB | ss_cold | benches/inamp_match.sp |
+| inamp_offset, mean plus and minus 3 sigma | within 4 mV | -3.43 to +2.79 mV | ss_cold | benches/inamp_match.sp |
+| inamp_cmrr_1k, least sample | at least 60 dB | 89.5 dB | sf_hot | benches/inamp_match.sp |
+| inamp_cmrr_1m, least sample | at least 40 dB | 62.5 dB | ss_cold | benches/inamp_match.sp |
 | inamp_gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | benches/inamp.sp |
-| inamp_band_err_1m, gain 10 at 1 MHz against its DC gain | within 1.5 % | -1.48 % | ss_cold | benches/inamp.sp |
-| inamp_bw, gain 10 | at least 10 MHz | 13.1 MHz | sf_hot | benches/inamp.sp |
-| inamp_bw_g50 | at least 2 MHz | 3.40 MHz | sf_hot | benches/inamp.sp |
-| inamp_bw_g100 | at least 1 MHz | 1.71 MHz | sf_hot | benches/inamp.sp |
-| inamp_cm_peak_g10, _g50, _g100 | at most 1 dB | 0.18, 0.00, 0.00 dB | ff_hot | benches/inamp.sp |
-| inamp_cm_step, 40 mV common-mode step | at most 10 % | 7.8 % | ff_hot | benches/inamp_step.sp |
+| inamp_band_err_1m, gain 10 at 1 MHz against its DC gain | within 1.5 % | -1.49 % | ss_cold | benches/inamp.sp |
+| inamp_bw, gain 10 | at least 10 MHz | 12.8 MHz | ss_cold | benches/inamp.sp |
+| inamp_bw_g50 | at least 2 MHz | 3.20 MHz | sf_hot | benches/inamp.sp |
+| inamp_bw_g100 | at least 1 MHz | 1.61 MHz | sf_hot | benches/inamp.sp |
+| inamp_cm_peak_g10, _g50, _g100 | at most 1 dB | 0.05, 0.00, 0.00 dB | ff_hot | benches/inamp.sp |
+| inamp_cm_step, 40 mV common-mode step | at most 10 % | 6.0 % | ff_hot | benches/inamp_step.sp |
 | inamp_cm_low and inamp_cm_high, input common-mode range around vdd/2 | beyond +/- 0.2 V | -0.33 and +0.26 V | ss_cold | benches/inamp_range.sp |
 
 signoff notes that every inamp bench reaches its operating point only through ngspice's transient fallback. The decks ask for it (a 100 us transient), because Newton iteration fails with the REF pins joined and the servo closed, and a 400 us transient moves the offset by less than 2 uV.
@@ -100,9 +101,9 @@ The common-mode range reached is vdd/2 -/+ 0.2 V at every corner, with at least 
 
 ### Layout
 
-Every block is drawn by its own KLayout script in layout/ (core, bias, tz, zcomp, obuf, gsw, rnet, zpair and integ alone), which places the kit's PCells in rows and draws straight wires, and layout/posnull.py places them as one block, posnull. The core and rnet sit in a left column turned to face a routing channel, and tz, zcomp, obuf and the two gain switches in a right column, so that Z is one short trunk at the right of the channel and INN one at its left. A ring of substrate ties on VSS surrounds the block. posnull is 275 um x 289 um (79,400 um2), over the plan's target of 50,000 um2 (pending list). signoff/posnull.toml and signoff/amplifier.toml find no DRC error in it and match it to its schematic. Our own measurement of two kit rules on the whole block (`make kit-rules`, layout/kit_rules.py) gives at most 11.3 um from any N+ area to its substrate or well tie (LU.b allows 20 um) and no wide-metal spacing below the kit's values.
+Every block is drawn by its own KLayout script in layout/ (core, bias, tz, zcomp, obuf, gsw, rnet, zpair and integ alone), which places the kit's PCells in rows and draws straight wires, and layout/posnull.py places them as one block, posnull. The core and rnet sit in a left column turned to face a routing channel, and tz, zcomp, obuf and the two gain switches in a right column, so that Z is one short trunk at the right of the channel and INN one at its left. A ring of substrate ties on VSS surrounds the block. posnull is 275 um x 289 um (79,400 um2), over the plan's target of 50,000 um2 (pending list). signoff/amplifier.toml finds no DRC error in posnull or in any block drawn on its own (bias, tz, zcomp, zpair, obuf, gsw, rnet and integ) and matches each to its sheet, and signoff/core.toml does the same for the core. Our own measurement of two kit rules on the whole block (`make kit-rules`, layout/kit_rules.py) gives at most 11.3 um from any N+ area to its substrate or well tie (LU.b allows 20 um) and no wide-metal spacing below the kit's values.
 
-`make wiring` (layout/wiring.py) prints the extracted capacitance of the three nets that set the bandwidth, against the same nets in the blocks extracted alone. The isolated p-wells of the core and of obuf are included as capacitors (layout/add_wells.py).
+`make wiring` (layout/wiring.py, run by CI after the sign-off; the table is from the CI run of this landing) prints the extracted capacitance of the three nets that set the bandwidth, against the same nets in the blocks extracted alone. The isolated p-wells of the core and of obuf are included as capacitors (layout/add_wells.py).
 
 | net | whole amplifier extracted | in the blocks alone | wiring beyond | budget |
 |---|---|---|---|---|
@@ -118,7 +119,7 @@ The core alone is 147 um x 178 um (26,100 um2), and signoff/core.toml signs it o
 
 ## Model
 
-model/posnull_model.py describes posnull as a current-feedback loop: the closed-loop gain is G T / (T + R2 + G Zinn) with T = A K Zt, where Zt is Rt in parallel with the lead resistor and Cz at Z, plus the buffer's gain and the servo around it. The model bench (`python3 model/bench.py`, a signoff command bench) simulates the blocks at each corner, each extracted from its own layout, reads Rinv, the buffer gain with the servo open and closed, Rt, Cz for each gain setting, A, the mirror ratio and poles, the servo crossover and the noise densities, and compares the model's gain-10 bandwidth with the whole amplifier's AC in the same run (row model_bw). It also prints the model's gain against bandwidth, DC gain error, residual offset, settling and noise (model/README.md).
+model/posnull_model.py describes posnull as a current-feedback loop: the closed-loop gain is G T / (T + R2 + G Zinn) with T = A K Zt, where Zt is Rt in parallel with the lead resistor and Cz at Z, plus the buffer's gain and the servo around it. The model bench (`python3 model/bench.py`, a signoff command bench) simulates the blocks at each corner, each extracted from its own layout, reads Rinv, the buffer gain with the servo open and closed, Rt, Cz for each gain setting, A, the mirror ratio and poles, the servo crossover and the noise densities, and compares the model's gain-10 bandwidth with the AC of the whole amplifier extracted in the same run (row model_bw). It also prints the model's gain against bandwidth, DC gain error, residual offset, settling and noise (model/README.md).
 
 ## Instrumentation amplifier
 

@@ -44,7 +44,7 @@ The bench prints every parameter, then:
 | model_vos_mv | comparison pair's residual offset plus the mirror offset current times R1 parallel R2, over K |
 | model_raw_offset_mv, model_settle_1mv_us, model_settle_err_uv | raw offset e0, the time for e0 exp(-2 pi fc t) to reach 1 mV, and its value 18 us after the bias is up |
 | model_vn_1m_nv, model_vout_noise_uv | input noise density at 1 MHz, and output noise integrated from 1 kHz to 1 GHz, at gain 10 |
-| sim_bw_g10_mhz | the whole amplifier's gain-10 bandwidth, simulated in the same run as benches/ac.sp does |
+| sim_bw_g10_mhz | the whole amplifier's gain-10 bandwidth, simulated in the same run as benches/ac.sp does, on the amplifier extracted whole where the netlist holds it (posnull in the sign-off), else on spice/posnull.spice over the blocks |
 | bw_err_pct | 100 (model - simulated) / simulated, judged by the model_bw row |
 
 Gains between the pins' settings (20, 30, 70) are taps at (G - 1) R1 that keep the zcomp and output stage of the setting below them, so at 20 and 30 they carry the capacitance switched in for gain 10.
@@ -53,6 +53,7 @@ Gains between the pins' settings (20, 30, 70) are taps at (G - 1) R1 that keep t
 
 - The block responses are not exactly the low-order forms above. The fits miss part of the phase of the mirrors, the sensing and Yf near 50 MHz, and the model reads a few percent below the whole amplifier.
 - The blocks share one bias cell in the amplifier, and the output stage's swing couples into the core's bias lines there. The decks leave this out.
+- The block decks simulate each block extracted from its own layout, so the wiring between blocks (about 20 fF on Z and 190 fF on OUT beyond the gain switches, `make wiring`) is in the whole amplifier that the model is compared with, but not in the model's parameters.
 - Offset is the systematic part at the operating point. Mismatch is left to the offset bench.
 - Settling is first order from the raw offset at the crossover. The bias start-up and the clip hold are left out.
 - Noise is summed from the blocks with the source resistance noiseless, as in benches/noise.sp. Noise that moves both follower currents together is taken as cancelled by the mirrors.
