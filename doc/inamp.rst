@@ -126,6 +126,6 @@ Newton iteration does not find the operating point with the REF pins joined and 
 Results
 -------
 
-The rows are in ``signoff/posnull.toml`` (names starting with ``inamp_``) and are judged in every sign-off run, with the core extracted from its layout and the other blocks simulated from their sheets. Their figures are in the README and in the datasheet's table.
+The rows are in ``signoff/posnull.toml`` (names starting with ``inamp_``) and are judged in every sign-off run, with both amplifiers extracted whole from the layout of posnull (``build/gds/posnull.gds``) and zpair extracted from its own. Their figures are in the README and in the datasheet's table.
 
-In the CI sign-off run every row is met at every corner. At the worst corner the offset is -2.52 to +2.66 mV (mean -/+ 3 sigma, ss_cold), the least common-mode rejection of 30 samples is 89.1 dB at 1 kHz (sf_hot) and 64.8 dB at 1 MHz (ss_cold), the gain error at 10 is 0.37 % (sf_hot), the gain at 1 MHz is 1.48 % below the DC gain (ss_cold, 1.22 % at sf_hot), the differential bandwidth is 13.1, 3.40 and 1.71 MHz at gains 10, 50 and 100 (sf_hot), the common-mode peaking is 0.18 dB (ff_hot, gain 10) and none at gains 50 and 100, a 40 mV common-mode step overshoots 7.8 % (ff_hot, gain 10), and the input common-mode range is -0.33 to +0.26 V around vdd/2 (ss_cold). The README lists the rows with their benches.
+In the CI sign-off run of the whole amplifier drawn, every row is met at every corner, on both amplifiers extracted whole. At the worst corner the offset is -3.43 to +2.79 mV (mean -/+ 3 sigma, ss_cold), the least common-mode rejection of 30 samples is 89.5 dB at 1 kHz (sf_hot) and 62.5 dB at 1 MHz (ss_cold), the gain error at 10 is 0.37 % (sf_hot), the gain at 1 MHz is 1.49 % below the DC gain (ss_cold, against the 1.5 % limit), the differential bandwidth is 12.8 MHz at gain 10 (ss_cold), and 3.20 and 1.61 MHz at gains 50 and 100 (sf_hot), the common-mode peaking is 0.05 dB (ff_hot, gain 10) and none at gains 50 and 100, a 40 mV common-mode step overshoots 6.0 % (ff_hot), and the input common-mode range is -0.33 to +0.26 V around vdd/2 (ss_cold). The README lists the rows with their benches.

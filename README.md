@@ -34,8 +34,8 @@ The figures come from the sign-off run of CI (`make signoff`, which runs `signof
 | function_tt, gain of a 40 mV step | 9.5 to 10.5 | 10.03 | tt | whole amplifier extracted | benches/func.sp |
 | function, every corner | 9.5 to 10.5 | 10.04 | ss_cold | whole amplifier extracted | benches/func.sp |
 | stability_cfoa, peaking at gain 10 | at most 1 dB | 0.40 dB | ff_hot | whole amplifier extracted | benches/ac.sp |
-| stability_servo, phase margin | at least 60 deg | 67.2 deg | ss_cold | every block extracted from its own layout, the loop broken between the core and integ | benches/servo.sp |
-| model_bw, model against transistors on gain-10 bandwidth | within 15 % | -12.1 % | sf_hot | whole amplifier extracted; blocks extracted from their own layouts; model | model/bench.py |
+| stability_servo, phase margin | at least 60 deg | 67.2 deg | ss_cold | every block extracted from its own layout, the loop broken between the comparison pair and the integrator | benches/servo.sp |
+| model_bw, model against transistors on gain-10 bandwidth | within 15 % | -6.0 % | sf_hot | whole amplifier extracted, against the model built from the blocks extracted alone | model/bench.py |
 
 The project adds rows of its own, judged the same way:
 
@@ -63,7 +63,7 @@ The same netlist runs with the servo on and off side by side in the func bench (
 | sf_hot | 10.03 | -0.11 mV | 9.87 | -31.1 mV |
 | fs_cold | 10.03 | -0.10 mV | 5.63 (clipped) | 105.7 mV |
 
-The offset servo crosses over between 97 kHz (sf_hot) and 152 kHz (fs_cold) with 66 to 72 dB of loop gain at 10 Hz (benches/servo.sp).
+The offset servo crosses over between 96 kHz (sf_hot) and 150 kHz (fs_cold) with 66 to 72 dB of loop gain at 10 Hz (benches/servo.sp, every block extracted from its own layout).
 
 ### Instrumentation amplifier rows
 
@@ -91,13 +91,13 @@ The output range is where the incremental gain at gain 10 stays within 1 % of 10
 
 | corner | output range around REF | input range at gain 10 | input range at gain 50 | bandwidth at vdd/2 - 0.2, vdd/2, vdd/2 + 0.2 V |
 |---|---|---|---|---|
-| tt | -0.64 to +0.83 V | -63.5 to +83.0 mV | -12.7 to +16.6 mV | 39.9, 40.0, 39.6 MHz |
-| ss_cold | -0.42 to +0.61 V | -42.1 to +61.3 mV | -8.4 to +12.3 mV | 30.0, 30.2, 28.0 MHz |
-| ff_hot | -0.87 to +1.04 V | -86.3 to +104.1 mV | -17.3 to +20.8 mV | 44.9, 44.9, 44.8 MHz |
-| sf_hot | -0.56 to +0.64 V | -56.2 to +63.9 mV | -11.2 to +12.8 mV | 31.2, 31.2, 29.8 MHz |
-| fs_cold | -0.72 to +0.99 V | -72.4 to +99.1 mV | -14.5 to +19.8 mV | 47.2, 47.4, 47.5 MHz |
+| tt | -0.64 to +0.83 V | -63.5 to +83.0 mV | -12.7 to +16.6 mV | 38.3, 38.3, 38.0 MHz |
+| ss_cold | -0.42 to +0.61 V | -42.1 to +61.3 mV | -8.4 to +12.3 mV | 28.8, 29.0, 26.9 MHz |
+| ff_hot | -0.87 to +1.04 V | -86.4 to +104.1 mV | -17.3 to +20.8 mV | 43.0, 43.0, 42.9 MHz |
+| sf_hot | -0.56 to +0.64 V | -56.2 to +63.9 mV | -11.2 to +12.8 mV | 30.4, 30.3, 29.1 MHz |
+| fs_cold | -0.72 to +0.99 V | -72.4 to +99.1 mV | -14.5 to +19.8 mV | 44.9, 45.1, 45.2 MHz |
 
-The common-mode range reached is vdd/2 -/+ 0.2 V at every corner, with at least 28.0 MHz of bandwidth. Outside the output range a one-sided hold keeps the servo from winding up in the direction that the clip would push it (see doc/design_review.rst, second review).
+The common-mode range reached is vdd/2 -/+ 0.2 V at every corner, with at least 26.9 MHz of bandwidth (whole amplifier extracted). Outside the output range a one-sided hold keeps the servo from winding up in the direction that the clip would push it (see doc/design_review.rst, second review).
 
 ### Layout
 
@@ -166,7 +166,7 @@ make test       # the project's own tests (pytest)
 
 Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest, numpy, scipy, matplotlib). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-CI (`.ci/run`) runs `make setup`, `make signoff`, `make wiring`, `make datasheet` and `make test` in a fresh clone. `make signoff` first draws every block and posnull whole, and extracts them (`make layouts`: the GDS files, their LVS netlists and the extracted netlists with the isolated wells added back, all in build/). `make wiring` prints the wiring capacitance of Z, INN and OUT from those extractions. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from the sign-off run (doc/plots.py). CI_TIME_SENTENCE
+CI (`.ci/run`) runs `make setup`, `make signoff`, `make wiring`, `make datasheet` and `make test` in a fresh clone. `make signoff` first draws every block and posnull whole, and extracts them (`make layouts`: the GDS files, their LVS netlists and the extracted netlists with the isolated wells added back, all in build/). `make wiring` prints the wiring capacitance of Z, INN and OUT from those extractions. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from the sign-off run (doc/plots.py). The whole CI run of this landing took 1844 s (31 minutes) on this machine's 8 cores, most of it the sign-off of signoff/posnull.toml (its rows took 1403 s): the instrumentation amplifier's transients, the 150 samples each of the offset and inamp_match benches and the overload transient, all on the whole amplifier extracted. The AC, DC-sweep and transient benches save only the nodes they measure.
 
 While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise). `make review` runs the design-review rows of review/review.toml and review/review_r3.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (review/crossings.toml). Both copy signoff's table to review/results/ and are summarised in review/README.md and doc/design_review.rst. At the crossings every row holds except the plan's Z-mirror pole budget, which is on the pending list.
 
