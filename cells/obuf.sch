@@ -13,13 +13,13 @@ T {tenth finger, its current stops when C
 reaches VDD at the high clip} 150 260 0 0 0.2 0.2 {}
 T {N level shifter} 740 -260 0 0 0.3 0.3 {}
 T {iso p-well on source; seven of eight fingers} 950 -140 0 0 0.2 0.2 {}
-T {isolated p-well of MN6 and MNL} 950 60 0 0 0.2 0.2 {}
+T {isolated p-well of MN6 and MNL, as drawn} 950 60 0 0 0.2 0.2 {}
 T {eighth finger, its current stops when D
 reaches VSS at the low clip} 950 260 0 0 0.2 0.2 {}
 T {80 uA, 4x the NB reference} 950 460 0 0 0.2 0.2 {}
 T {Output pair} 1540 -260 0 0 0.3 0.3 {}
 T {iso p-well on source, sources OUT} 1750 -140 0 0 0.2 0.2 {}
-T {isolated p-well of MN7} 1750 60 0 0 0.2 0.2 {}
+T {isolated p-well of MN7, as drawn} 1750 60 0 0 0.2 0.2 {}
 T {own n-well on source, sinks OUT} 1750 260 0 0 0.2 0.2 {}
 T {OUT wiring, est. 50 fF} 1750 460 0 0 0.2 0.2 {}
 T {Clip sense} 2340 -260 0 0 0.3 0.3 {}

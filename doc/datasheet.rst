@@ -257,7 +257,7 @@ Every pin is a Metal4 pin on the left or right edge, its position measured up fr
      - 131.4 um
      - 0.3 um
 
-Wiring capacitance from the whole amplifier's extraction against the same nets in the blocks extracted alone (``make wiring``, ``layout/wiring.py``): Z 81.3 fF, of which 19.5 fF is wiring (budget 50 fF); INN 367.3 fF, of which 5.7 fF is wiring beyond the core (budget 100 fF); OUT 259.6 fF, of which 194.1 fF is beyond the gain switches, most of it obuf's own output and its isolated well (budget 300 fF).
+Wiring capacitance from the whole amplifier's extraction against the same nets in the blocks extracted alone (``make wiring``, ``layout/wiring.py``, in the CI run of this landing; extracted layouts, with the isolated wells added back): Z 81.3 fF, of which 19.5 fF is wiring (budget 50 fF); INN 367.3 fF, of which 5.7 fF is wiring beyond the core (budget 100 fF); OUT 259.6 fF, of which 194.1 fF is beyond the gain switches, most of it obuf's own output and its isolated well (budget 300 fF).
 
 .. figure:: plots/posnull_layout.png
 

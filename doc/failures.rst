@@ -154,7 +154,7 @@ The first trunk order put SEN left of INN in the routing channel. The core's INN
 Whole amplifier over its area target
 ------------------------------------
 
-The whole amplifier is 275 um x 289 um (79,400 um2) against a target of 50,000 um2. The leaves' own outlines add up to 45,500 um2, of which the core is 26,100 um2, so the target leaves only 4,500 um2 for the routing channel, the pin strip and the substrate ring. First attempt: every leaf other than the core and rnet in one right-hand column, 275 um x 311 um (85,400 um2). Second attempt: bias moved above the core, where it also sits next to the core's PB and VM pins, 79,400 um2. A smaller block needs smaller leaves: the row engine leaves a channel under every row and a spine column beside every block. No third arrangement was drawn. Putting bias beside rnet under the core would take the left column from 265 um to 224 um, but the right column (gain switches, obuf, tz and zcomp) is 254 um high, so the block would shrink by about 4 % (to about 75,600 um2), and moving the exit strip into the gaps between blocks would save about 15 um of height for 8 um more in the left column's gap. Neither comes near 50,000 um2, which is 1.1 times the leaves alone. The target stays open on the pending list with 79,359 um2.
+The whole amplifier is 275 um x 289 um (79,400 um2) against a target of 50,000 um2. The leaves' own outlines add up to 45,500 um2, of which the core is 26,100 um2, so the target leaves only 4,500 um2 for the routing channel, the pin strip and the substrate ring. First attempt: every leaf other than the core and rnet in one right-hand column, 275 um x 311 um (85,400 um2). Second attempt: bias moved above the core, where it also sits next to the core's PB and VM pins, 79,400 um2. A smaller block needs smaller leaves: the row engine leaves a channel under every row and a spine column beside every block. No third arrangement was drawn. Putting bias beside rnet under the core would take the left column from 265 um to 224 um, but the right column (gain switches, obuf, tz and zcomp) is 254 um high, so the block would shrink by about 4 % (to about 75,600 um2, estimated from the outlines and not drawn), and moving the exit strip into the gaps between blocks would save about 15 um of height for 8 um more in the left column's gap. Neither comes near 50,000 um2, which is 1.1 times the leaves alone. The target stays open on the pending list with 79,359 um2.
 
 KLU solver and the servo bench
 ------------------------------
