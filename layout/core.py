@@ -5,6 +5,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rows  # noqa: E402
 
+import pya  # noqa: E402
+
 ROWS = ["ibuf", "cmp", "integ"]
 ROW_HEIGHT = {"ibuf": 18.0, "cmp": 45.0, "integ": 63.0}
 PORTS = "VDD VSS INP INN DP DN VM SEN SH SL PB NB EP VC".split()
@@ -115,10 +117,99 @@ WELLS = [
 ]
 
 
+# INN bus: the followers' sources go straight up to a TopMetal1 bus, which drops to a landing
+# at the bottom edge for the assembly's strap
+FOLLOWERS = ["MN1", "MP2"]
+LANDING = (120.0, 132.0)
+STRAP = 0.8
+SPACE = 0.3
+TM1_PIN, TM1_TEXT = (126, 2), (126, 25)
+
+
+def cuts(block, layer, x0, y0, x1, y1, size=rows.VIA, space_x=0.22, space_y=0.3, margin=0.1):
+    """As many cuts as fit in a box less margin; space_y keeps arrays over 3 x 3 legal (V1.b1 to V4.b1)."""
+    x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
+    if x1 - x0 < size or y1 - y0 < size:
+        return
+    columns = int((x1 - x0 - size) / (size + space_x) + 1e-6) + 1
+    lines = int((y1 - y0 - size) / (size + space_y) + 1e-6) + 1
+    for i in range(columns):
+        for j in range(lines):
+            x = rows.snap((x0 + x1) / 2 + (i - (columns - 1) / 2) * (size + space_x))
+            y = rows.snap((y0 + y1) / 2 + (j - (lines - 1) / 2) * (size + space_y))
+            block.square(layer, x, y, size)
+
+
+def stub_spans(block, x0, y0, x1, y1):
+    """x spans of the Metal3 stubs that cross the box, widened by SPACE."""
+    box = pya.DBox(x0, y0, x1, y1).to_itype(block.layout.dbu)
+    stubs = pya.Region(block.cell.begin_shapes_rec_touching(block.layers["m3"], box)) & pya.Region(box)
+    edges = [stub.bbox().to_dtype(block.layout.dbu) for stub in stubs.merged().each()]
+    return [(edge.left - SPACE, edge.right + SPACE) for edge in edges]
+
+
+def follower_stack(block, name):
+    """Source strips of one follower up to TopMetal1; returns the y span that the bus must cover."""
+    x, y, _, finger, _ = block.devices[name]
+    length, ng = next((device[3], device[4]) for device in MOS if device[0] == name)
+    sources = [x + 0.15 + i * (length + 0.38) for i in range(0, ng + 1, 2)]
+    middle, top = y + finger / 2, y + finger - 0.15
+    halves = [(y, middle - 0.2 - SPACE), (middle + 0.2 + SPACE, top)]
+    blocked = stub_spans(block, sources[0] - STRAP, y, sources[-1] + STRAP, top)
+
+    # Via1 columns into Metal2 above and below the drain bar
+    for strip in sources:
+        for low, high in halves:
+            block.rect("m1", strip - 0.145, low, strip + 0.145, high)
+            block.rect("m2", strip - STRAP / 2, low, strip + STRAP / 2, high)
+            cuts(block, "via1", strip - 0.2, low, strip + 0.2, high, space_y=0.22, margin=0.05)
+
+    # Metal3 to Metal5 and TopVia1; a strip under the stubs reaches its neighbours through the source comb
+    for strip in sources:
+        left, right = strip - STRAP / 2, strip + STRAP / 2
+        if any(left < end and start < right for start, end in blocked):
+            continue
+        for layer in ("m3", "m4", "m5"):
+            block.rect(layer, left, y, right, top)
+        for low, high in halves:
+            cuts(block, "via2", left, low, right, high)
+        for layer in ("via3", "via4"):
+            cuts(block, layer, left, y, right, top)
+        cuts(block, "topvia1", left, y, right, top, size=0.42, space_x=0.42, space_y=0.42)
+    return y - 0.6, y + finger + 0.6
+
+
+def inn_bus(block):
+    edge = block.cell.dbbox()
+    spans = [follower_stack(block, name) for name in FOLLOWERS]
+    bottom, top = min(span[0] for span in spans), max(span[1] for span in spans)
+    start = min(block.devices[name][0] for name in FOLLOWERS) - 0.5
+    block.rect("tm1", start, bottom, edge.right, top)
+    landing = (LANDING[0], edge.bottom, LANDING[1], bottom)
+    block.rect("tm1", *landing)
+    block.plates = {"INN": landing}
+
+    # port on the landing instead of the spine's foot
+    x, y, size = block.pins["INN"]
+    foot = pya.DBox(x - size / 2, y - 0.1, x + size / 2, y + 0.1).to_itype(block.layout.dbu)
+    for layer in ("m3pin", "m3text"):
+        shapes = block.cell.shapes(block.layers[layer])
+        for shape in list(shapes.each()):
+            if (shape.is_text() and shape.text_string == "INN") or (shape.is_box() and shape.box == foot):
+                shapes.erase(shape)
+    pin, label = block.layout.layer(*TM1_PIN), block.layout.layer(*TM1_TEXT)
+    block.cell.shapes(pin).insert(pya.DBox(*landing))
+    center = pya.DTrans((landing[0] + landing[2]) / 2, (landing[1] + landing[3]) / 2)
+    for layer in (pin, label):
+        block.cell.shapes(layer).insert(pya.DText("INN", center))
+
 
 def draw(layout):
     block = rows.Block(layout, "core", ROWS, ROW_HEIGHT, PORTS)
     block.draw(MOS, RESISTORS, [CAP], ISOLBOXES, WELLS)
+
+    # The bus goes in once the rows are wired, because its Metal3 keeps clear of the stubs.
+    inn_bus(block)
     return block
 
 
