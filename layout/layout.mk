@@ -10,28 +10,29 @@ DRAWN := bias tz zcomp zpair obuf gsw rnet integ
 POSNULL_NETLISTS := $(CORE_LEAVES) $(CORE_TOP) build/netlist/bias.spice build/netlist/tz.spice \
 	build/netlist/zcomp.spice build/netlist/obuf.spice build/netlist/gsw.spice cells/rnet.spice spice/posnull.spice
 POSNULL_SCRIPTS := layout/posnull.py layout/core.py layout/bias.py layout/tz.py layout/zcomp.py \
-	layout/obuf.py layout/gsw.py layout/rnet.py layout/rows.py
+	layout/obuf.py layout/gsw.py layout/rnet.py layout/rows.py layout/stacks.py
 
-.PHONY: core-layout leaf-layouts posnull-layout layouts wiring kit-rules layout-picture
+.PHONY: core-layout leaf-layouts posnull-layout wire-extraction layouts wiring kit-rules layout-picture
 
 core-layout: build/gds/core.gds build/netlist/core_lvs.spice build/extracted/core_wellcaps.spice
 leaf-layouts: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/netlist/%_lvs.spice) build/extracted/obuf_wellcaps.spice
 posnull-layout: build/gds/posnull.gds build/netlist/posnull_lvs.spice build/extracted/posnull_wellcaps.spice
-layouts: core-layout leaf-layouts posnull-layout
+wire-extraction: build/extracted/rc/posnull_wellcaps.spice
+layouts: core-layout leaf-layouts posnull-layout wire-extraction
 
 # make signoff runs every configuration, so every drawn block first
 signoff: layouts
 
-build/gds/core.gds build/gds/core_isolbox.txt &: layout/core.py layout/rows.py
+build/gds/core.gds build/gds/core_isolbox.txt &: layout/core.py layout/rows.py layout/stacks.py
 	$(KLAYOUT) -r layout/core.py
 
-build/gds/integ.gds: layout/integ.py layout/core.py layout/rows.py
+build/gds/integ.gds: layout/integ.py layout/core.py layout/rows.py layout/stacks.py
 	$(KLAYOUT) -r layout/integ.py
 
 build/gds/obuf.gds build/gds/obuf_isolbox.txt &: layout/obuf.py layout/rows.py
 	$(KLAYOUT) -r layout/obuf.py
 
-build/gds/%.gds: layout/%.py layout/rows.py
+build/gds/%.gds: layout/%.py layout/rows.py layout/stacks.py
 	$(KLAYOUT) -r $<
 
 build/gds/posnull.gds build/gds/posnull_isolbox.txt build/gds/posnull_pins.txt &: $(POSNULL_SCRIPTS) \
@@ -74,6 +75,15 @@ build/extracted/posnull_wells.spice build/extracted/posnull_wellcaps.spice &: bu
 		build/extracted/posnull_wells.spice --capacitors build/extracted/posnull_wellcaps.spice \
 		--schematic $(POSNULL_NETLISTS) --top posnull --node Z INN OUT
 
+# the same drawing extracted with wire resistance, for signoff/amplifier.toml and the path figures
+build/extracted/rc/posnull_wells.spice build/extracted/rc/posnull_wellcaps.spice &: build/gds/posnull.gds \
+		build/gds/posnull_isolbox.txt build/netlist/posnull_lvs.spice layout/add_wells.py signoff/amplifier.toml
+	signoff extract signoff/amplifier.toml posnull -D wells= -D obuf_wells= --out build/layout/extract_rc \
+		--to build/extracted/rc
+	python3 layout/add_wells.py build/extracted/rc/posnull.spice build/gds/posnull_isolbox.txt \
+		build/extracted/rc/posnull_wells.spice --capacitors build/extracted/rc/posnull_wellcaps.spice \
+		--schematic $(POSNULL_NETLISTS) --top posnull --node Z INN OUT
+
 # wiring capacitance of Z, INN and OUT in the whole amplifier against the leaves' own
 build/extracted/leaves.stamp: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/netlist/%_lvs.spice) signoff/posnull.toml
 	signoff extract signoff/posnull.toml tz zcomp gsw rnet -D obuf_wells= -D posnull_wells= \
@@ -81,8 +91,10 @@ build/extracted/leaves.stamp: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/netlist
 	touch $@
 
 wiring: build/extracted/posnull_wellcaps.spice build/extracted/core_wellcaps.spice \
-		build/extracted/obuf_wellcaps.spice build/extracted/leaves.stamp layout/wiring.py
+		build/extracted/obuf_wellcaps.spice build/extracted/leaves.stamp layout/wiring.py \
+		build/extracted/rc/posnull_wellcaps.spice layout/paths.py
 	python3 layout/wiring.py build/extracted
+	python3 layout/paths.py build/extracted/rc/posnull_wellcaps.spice
 
 # kit rule measurement of the drawn blocks
 kit-rules: build/gds/core.gds build/gds/posnull.gds layout/kit_rules.py

@@ -5,12 +5,20 @@
 # amplifier has one Metal3 trunk in the channel; the left column reaches its trunks on Metal4, the
 # right column on Metal2, so that stubs from the two sides never meet. Pins leave the channel on
 # Metal4 tracks below the blocks (or in a gap, for Z) to the block's edge.
+#
+# The nets that carry the feedback network's current stay out of the channel. rnet sits at the outer
+# end of its column with R1 at the left edge, where REF leaves on Metal2 and Metal3. INN is a TopMetal1
+# strap from rnet's R1/R2 node to the core's follower bus, T9 and T49 are TopMetal2 routes from rnet's
+# taps to the switches' A plates, and each switch's B plate drops onto a wide OUT trunk. The OUT pin
+# leaves that trunk below the switches, where no current flows, so it reads the trunk at the switch
+# that is on.
 import os
 import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rows  # noqa: E402
+import stacks  # noqa: E402
 
 import pya  # noqa: E402
 
@@ -20,26 +28,33 @@ NETLISTS = {"core": "spice/core.spice", "rnet": "cells/rnet.spice"}
 
 # columns from the bottom; each entry is an instance of spice/posnull.spice and the gap above it
 LEFT = [("xrnet", 3.0), ("xcore", 3.0), ("xbias", 0.0)]
-RIGHT = [("xg10", 3.0), ("xg50", 3.0), ("xobuf", 6.0), ("xtz", 3.0), ("xzcomp", 0.0)]
+RIGHT = [("xg50", 3.0), ("xg10", 3.0), ("xobuf", 6.0), ("xtz", 3.0), ("xzcomp", 0.0)]
 RIGHT_LIFT = 0.0       # right column's foot above the left column's
+OUTER = ["xrnet"]      # left-column blocks set against the column's outer edge
+
+# feedback nets drawn apart, and the switches with their tap
+FEEDBACK = ["REF", "INN", "T9", "T49"]
+SWITCHES = {"xg10": "T9", "xg50": "T49"}
+ROUTE = 4.0            # TopMetal2 route width
 
 # edge pins: net, edge, and the instance whose gap the exit track takes (None for the strip below)
 EXITS = [
     ("VDD", "left", None), ("VSS", "left", None), ("IBIAS", "left", None),
     ("G10", "left", None), ("G50", "left", None), ("SEN", "left", None),
-    ("INP", "right", None), ("REF", "right", None), ("OUT", "right", None),
+    ("INP", "right", None), ("OUT", "right", None),
     ("Z", "right", "xobuf"),
 ]
 
-# trunks from left to right: INN and SEN on the left and Z on the right, so that the stubs of the
-# digital pins cross neither
-TRUNKS = ["INN", "SEN", "VSS", "VDD", "INP", "REF", "IBIAS", "VM", "VC", "PB", "SH", "SL", "DP", "DN",
-          "PCAS", "NCAS", "G50", "G10", "OUT", "T9", "T49", "Z"]
+# trunks from left to right: SEN on the left and Z on the right, so that the stubs of the digital
+# pins never cross Z
+TRUNKS = ["SEN", "VSS", "VDD", "INP", "IBIAS", "VM", "VC", "PB", "SH", "SL", "DP", "DN",
+          "PCAS", "NCAS", "G50", "G10", "OUT", "Z"]
 DIGITAL = ["G10", "G50", "SEN"]
 QUIET = ["Z", "INN"]
 
 MARGIN = 2.0           # block to channel
 TRUNK = 0.3
+WIDE = {"OUT": 1.0}    # trunks that the switches' stacks land on
 TRUNK_PITCH = 0.7
 POWER_TRUNK = 2.0
 EDGE = 4.0             # blocks to the substrate ring
@@ -77,12 +92,23 @@ class Assembly:
         self.layers = {key: layout.layer(*number) for key, number in rows.GDS.items()}
         self.pins = {}
         self.wires = {}
+        self.layer_wires = {}
 
     def wire(self, net, layer, x0, y0, x1, y1):
         """A wire of the top level, kept by net for the crossing check."""
         self.rect(layer, x0, y0, x1, y1)
-        self.wires.setdefault(net, pya.Region()).insert(
-            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)).to_itype(self.layout.dbu))
+        box = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)).to_itype(self.layout.dbu)
+        self.wires.setdefault(net, pya.Region()).insert(box)
+        self.layer_wires.setdefault((net, layer), pya.Region()).insert(box)
+
+    def clear(self, net, layers, box):
+        """Fails where a plate of net would touch another net's top-level wire on the same layer."""
+        for layer in layers:
+            for (other, other_layer), region in self.layer_wires.items():
+                if other != net and other_layer == layer:
+                    touching = region & pya.Region(box.enlarged(0.6, 0.6).to_itype(self.layout.dbu))
+                    if not touching.is_empty():
+                        raise RuntimeError(f"posnull.py: a {layer} plate of {net} at {box} meets {other}")
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.layers[layer]).insert(
@@ -101,7 +127,7 @@ class Assembly:
 
 
 def width_of(net):
-    return POWER_TRUNK if net in rows.POWER_NETS else TRUNK
+    return POWER_TRUNK if net in rows.POWER_NETS else WIDE.get(net, TRUNK)
 
 
 def draw(layout):
@@ -113,7 +139,7 @@ def draw(layout):
     top = Assembly(layout)
 
     # channel width from the nets it carries
-    nets = {net for _, ports in instances.values() for net in ports.values()}
+    nets = {net for _, ports in instances.values() for net in ports.values()} - set(FEEDBACK)
     if nets != set(TRUNKS):
         raise RuntimeError(f"posnull.py: trunk list and netlist differ in {' '.join(sorted(nets ^ set(TRUNKS)))}")
     trunk_x = {}
@@ -137,12 +163,15 @@ def draw(layout):
     # place the columns
     placed = {}
     gap_y = {}
+    outer = channel_left - max(blocks[instances[name][0]].cell.dbbox().width() for name, _ in LEFT)
     for column, mirrored, lift in ((LEFT, True, 0.0), (RIGHT, False, RIGHT_LIFT)):
         y = foot + lift
         for name, gap in column:
             block = blocks[instances[name][0]]
             box = block.cell.dbbox()
-            if mirrored:
+            if mirrored and name in OUTER:
+                trans = pya.DTrans(pya.DTrans.M90, outer + box.right, y - box.bottom)
+            elif mirrored:
                 trans = pya.DTrans(pya.DTrans.M90, channel_left + box.left, y - box.bottom)
             else:
                 trans = pya.DTrans(pya.DTrans.R0, channel_right - box.left, y - box.bottom)
@@ -162,6 +191,8 @@ def draw(layout):
     reach = {}
     for name, (block, trans, mirrored) in placed.items():
         for port, net in instances[name][1].items():
+            if net in FEEDBACK or (name in SWITCHES and port == "B"):
+                continue
             if port not in block.pins:
                 raise RuntimeError(f"posnull.py: {name} ({instances[name][0]}) has no pin {port}")
             px, py, size = block.pins[port]
@@ -189,6 +220,7 @@ def draw(layout):
     # exits to the edges
     box = top.cell.dbbox()
     ring_box = pya.DBox(box.left - EDGE - RING, 0.0, box.right + EDGE + RING, box.top + EDGE + RING)
+    feedback(top, placed, trunk_x, reach, ring_box)
     for net, edge, gap in EXITS:
         y = strip_y[net] if gap is None else gap_y[gap]
         tx = trunk_x[net]
@@ -237,6 +269,69 @@ def draw(layout):
     for name, (block, _, _) in placed.items():
         top.wells += [f"{name}.{line}" for line in getattr(block, "drawn_wells", [])]
     return top
+
+
+def plate(placed, name, key):
+    block, trans, _ = placed[name]
+    if key not in getattr(block, "plates", {}):
+        raise RuntimeError(f"posnull.py: {name} draws no {key} plate")
+    return trans * pya.DBox(*block.plates[key])
+
+
+def route(top, net, start, end):
+    """TopMetal2 from a plate of rnet to a switch's A plate, level where they overlap, else along and then up."""
+    low, high = max(start.bottom, end.bottom), min(start.top, end.top)
+    if high - low >= ROUTE:
+        middle = (low + high) / 2
+        top.wire(net, "tm2", min(start.left, end.left), middle - ROUTE / 2, max(start.right, end.right), middle + ROUTE / 2)
+        landing = pya.DBox(end.left, middle - ROUTE / 2, end.right, middle + ROUTE / 2)
+    else:
+        level = min(max(start.center().y, start.bottom + ROUTE / 2), start.top - ROUTE / 2)
+        x = end.center().x
+        top.wire(net, "tm2", min(start.left, x - ROUTE / 2), level - ROUTE / 2, max(start.right, x + ROUTE / 2),
+                 level + ROUTE / 2)
+        top.wire(net, "tm2", x - ROUTE / 2, min(level, end.center().y) - ROUTE / 2, x + ROUTE / 2,
+                 max(level, end.center().y) + ROUTE / 2)
+        landing = pya.DBox(x - ROUTE / 2, end.bottom, x + ROUTE / 2, end.top) & end
+    stacks.cuts(top.rect, "tm1", landing.left, landing.bottom, landing.right, landing.top)
+
+
+def feedback(top, placed, trunk_x, reach, ring_box):
+    """REF, INN, T9 and T49 from rnet's plates, and the switches' B plates onto the OUT trunk."""
+
+    # INN: rnet's TopMetal1 plate straight up to the core's follower bus
+    low, high = plate(placed, "xrnet", "INN"), plate(placed, "xcore", "INN")
+    left, right = max(low.left, high.left), min(low.right, high.right)
+    if right - left < stacks.MINIMUM["tm1"]:
+        raise RuntimeError(f"posnull.py: rnet's INN plate {low} is not under the core's {high}")
+    top.wire("INN", "tm1", left, low.bottom, right, high.top)
+
+    # taps to the switches
+    for switch, tap in SWITCHES.items():
+        route(top, tap, plate(placed, "xrnet", tap), plate(placed, switch, "A"))
+
+    # B plates onto the OUT trunk; Via3 only over the trunk itself
+    x, size = trunk_x["OUT"], width_of("OUT")
+    for switch in SWITCHES:
+        end = plate(placed, switch, "B")
+        landing = pya.DBox(x - 1.0, end.bottom, x + 1.0, end.top)
+        top.clear("OUT", ["m4", "m5", "tm1"], landing)
+        for layer in ("m4", "m5"):
+            top.wire("OUT", layer, landing.left, landing.bottom, landing.right, landing.top)
+        top.wire("OUT", "tm1", landing.left, end.bottom, end.left + 2.0, end.top)
+        stacks.cuts(top.rect, "m3", x - size / 2, end.bottom, x + size / 2, end.top)
+        stacks.cuts(top.rect, "m4", landing.left, landing.bottom, landing.right, landing.top)
+        stacks.cuts(top.rect, "m5", landing.left, landing.bottom, landing.right, landing.top)
+        reach["OUT"].append((end.center().y, end.height() / 2))
+
+    # REF: rnet's plate on Metal2 and Metal3 out to the left edge, where it is the pin
+    ref = plate(placed, "xrnet", "REF")
+    for layer in ("m2", "m3"):
+        top.wire("REF", layer, ring_box.left, ref.bottom, ref.left + 1.0, ref.top)
+    top.rect("m2pin", ring_box.left, ref.bottom, ring_box.left + 1.0, ref.top)
+    for layer in ("m2text", "m2pin"):
+        top.cell.shapes(top.layers[layer]).insert(pya.DText("REF", pya.DTrans(ring_box.left + 0.5, ref.center().y)))
+    top.pins["REF"] = ("left", round(ref.center().y, 2), round(ref.height(), 2))
 
 
 def draw_ring(top, box):
