@@ -267,3 +267,60 @@ A second review read the plan's section beyond the specification (readout modes 
      - Supply rejection in HOLD is the raw 36 to 39 dB at 1 kHz.
      - not built yet
      - psrr bench once with HOLD high, printed
+
+Review of the whole amplifier drawn
+-----------------------------------
+
+Once posnull was drawn whole, a review extracted it with wire resistance as well and found that the wires of the feedback network cost more gain than the specification allows (H1 to H3). A second reading of the planned repair found K1 to K5 before it was drawn. Each path figure below comes from ``layout/paths.py``, a nodal solve of the resistance extraction that stops at each rppd unit's Metal1: the kit's rppd model leaves rqrc/w (2.25 ohm for a 2 um unit) of each head to the extraction, so that much is taken off a path that ends on a unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - H1
+     - Wire resistance in the feedback network. On the first drawing REF reached R1 through 95 ohm and T9 and T49 their switches through 120 to 126 and 104 to 110 ohm, and gain 10 was 9.41 at tt (-5.87 %) on the resistance extraction.
+     - serious
+     - R1 at the REF pin, now a Metal2 pin on the left edge. T9 and T49 on TopMetal2 from rnet's taps to TopMetal1 plates on the switches, a full via array at every level. Budgets of 0.1 % of each resistor.
+     - Rows ref_path_ohm, r2_path_g10_ohm, r2_path_g50_ohm, amplifier_gain_error and amplifier_gain_error_g50 of ``signoff/amplifier.toml``, on the resistance extraction. ``signoff sim``: 0.51, 2.27 and 2.30 ohm; gain error +0.41 % (gain 10) and -0.31 % (gain 50) at ss_cold, +0.37 % and -0.08 % at ff_hot. The first drawing gave -5.31 % and -7.65 % at ss_cold (``benches/gain.sp`` on its resistance extraction).
+   * - H3
+     - INN's wires. The followers reached the R1/R2 node through 88 to 113 ohm, which adds to Rinv and costs bandwidth at every gain.
+     - serious
+     - The followers' sources climb to a TopMetal1 bus in the core (0.22 ohm in the core alone). rnet's R1/R2 node reaches it on one TopMetal1 strap.
+     - Row inn_path_ohm: 0.97 ohm. Rows amplifier_bw_g10 and amplifier_bw_g100 (stretch) on the resistance extraction, ``signoff sim`` at ss_cold: 39.1 and 5.21 MHz.
+   * - H2
+     - The droop budget of G2 was written as 4.5 fA where 0.1 mV on 4.5 pF over 100 us is 4.5 pA.
+     - minor
+     - Corrected in the plan.
+     - Belongs to the droop bench of the readout modes, not built yet.
+   * - K1
+     - ``signoff extract`` writes one file name for either extraction, so a resistance row could read the capacitance netlist, or the whole sign-off could slow down 3.6 times.
+     - serious
+     - The resistance extraction has its own make rule (``make wire-extraction``) and folder (``build/extracted/rc``). ``signoff/amplifier.toml``, ``make wiring`` and the REF fault use it, and ``signoff/posnull.toml`` keeps the capacitance files.
+     - The ``gain_rc`` run of ``signoff/amplifier.toml`` simulates the resistance netlist: its cells file holds the extraction's 4,114 wire resistors.
+   * - K2
+     - 1 ohm from REF to R1 cannot be reached with the assembly's 3 x 3 arrays.
+     - serious
+     - ``layout/stacks.py`` fills every plate with cuts at the wider spacing of V1.b1 to V4.b1. REF leaves R1's pad on a Metal1 plate under a full Via1 array and runs out on Metal2 and Metal3.
+     - ref_path_ohm 0.51 ohm.
+   * - K3
+     - gsw's own wiring added about 45 ohm, 0.5 % at gain 10, and a budget that ended at gsw's pins would not count it.
+     - serious
+     - The r2 paths run from the OUT pin's branch through the switch cell to the tap unit's Metal1, each finger's channel taking a share of 50 ohm by its width. gsw is drawn with A and B on Metal2 to Metal5 bands under TopMetal1 plates.
+     - gsw alone: 0.59 ohm beyond its channels (52 ohm before, ``layout/paths.py --block gsw``). Rows r2_path_g10_ohm and r2_path_g50_ohm.
+   * - K4
+     - With R1 at its pin, a REF path narrowed back to signal width moves the gain by about 1 % only, so the gain row would not catch it.
+     - serious
+     - The path is a row of its own, and the layout fault ``tests/faults/ref_narrow.patch`` draws REF's way out as one 0.3 um Metal2 track.
+     - On a patched copy ref_path_ohm reads 1.75 ohm against its 1 ohm limit (scratch build). The fault runs in CI.
+   * - K5
+     - The extraction uses the kit's typical wire figures, while the high-resistance variant and 85 C can double a path made of cuts.
+     - minor
+     - The datasheet states the spread beside each path.
+     - Datasheet, wiring table.
+
+The same extraction shows the supply wiring as well. From the VDD pin to the devices' source terminals there are 47 to 89 ohm, and from the VSS pin 50 to 73 ohm (``layout/paths.py``'s solver, one terminal at a time). At ss_cold the supply current is 1.08 mA on the resistance extraction against 1.15 mA on the capacitance extraction, and the gain-10 bandwidth 39.1 MHz against 34.3 MHz (``signoff sim``, one operating point and the ``ac_rc`` deck on each). The rows of the specification are judged on the capacitance extraction, and the supply wiring is not yet drawn for resistance. It stays open on the pending list.

@@ -149,7 +149,7 @@ The first posnull drawing failed DRC on V3.b1, M4.c1, V3.c1 and V3.c, all at the
 Digital wires across INN and Z
 ------------------------------
 
-The first trunk order put SEN left of INN in the routing channel. The core's INN stub then crossed the SEN trunk on Metal4, and the assembly's crossing check stopped the drawing. INN now takes the leftmost trunk and Z the rightmost, so that the left column's stubs reach INN and the right column's reach Z without crossing any trunk. G10 and G50 come from the right and still cross the trunks to their right, so their trunks sit away from Z and the check confirms that no G10 or G50 stub meets Z's trunk.
+The first trunk order put SEN left of INN in the routing channel. The core's INN stub then crossed the SEN trunk on Metal4, and the assembly's crossing check stopped the drawing. INN then took the leftmost trunk (it has since left the channel for a TopMetal1 strap, see below) and Z the rightmost, so that the left column's stubs reach INN and the right column's reach Z without crossing any trunk. G10 and G50 come from the right and still cross the trunks to their right, so their trunks sit away from Z and the check confirms that no G10 or G50 stub meets Z's trunk.
 
 Whole amplifier over its area target
 ------------------------------------
@@ -166,3 +166,18 @@ KLayout runs side by side
 
 In the same CI run the tz fault's build failed before it drew anything: the kit's PCell library writes a preprocessed module to a fixed name in the temporary folder and removes it once loaded, and signoff built the two circuit faults at once, so one KLayout run lost the file that the other had removed. Every KLayout run of the build now gets a temporary folder inside its own checkout (layout/layout.mk).
 
+
+Gain lost in the feedback network's wires
+-----------------------------------------
+
+The first drawing of the whole amplifier met every row on Magic's capacitance extraction, which has no wire resistance. Extracted with resistance, REF reached R1 through 95 ohm of 0.3 um Metal3 and Metal4 with single vias, T9 and T49 reached their switches through about 150 and 135 ohm counting the switch cell's own wiring, and the followers reached the R1/R2 node through about 83 ohm (``layout/paths.py`` on that extraction). The gain bench on it gave -5.31 % at gain 10 and -7.65 % at gain 50 at ss_cold, against the specification's 1.5 % (``signoff sim`` of ``benches/gain.sp`` on the resistance extraction of that drawing). The nets that carry the feedback current now leave the routing channel. R1 sits at a Metal2 REF pin on the left edge, INN runs on TopMetal1 from rnet to a bus over the core's followers, T9 and T49 run on TopMetal2 to TopMetal1 plates on the gain switches, every level of every stack has a full via array, and each figure is a row of ``signoff/amplifier.toml`` on the resistance extraction. The paths came to 0.51 ohm (REF), 0.97 ohm (INN), 2.27 ohm (gain 10) and 2.30 ohm (gain 50), and the gain error to +0.41 % and -0.31 % at ss_cold (``signoff sim`` of the ``paths`` and ``gain_rc`` benches).
+
+Gain switch wiring against its capacitance
+------------------------------------------
+
+gsw alone added 52 ohm beyond its channels between A and B. Metal2 and Metal3 straps of 0.5 um over every source and drain strip, with the fingers turned to run along x, brought that to 0.58 ohm but put 113 fF between A and B, and 0.3 um straps still gave 0.63 ohm and 77 fF, because the straps of the two nets alternate at 0.28 um. Via1 only on each net's own half of the finger with plates from Metal2 up gave 0.49 to 0.51 ohm and 27 to 32 fF, but with the fingers along x the cell grew to 25.6 um x 34.9 um and two of them would have made the right column taller than the left. The cell keeps upright fingers with A on the upper half and B on the lower half of every finger, Metal2 to Metal5 bands over each half and TopMetal1 plates above: 0.59 ohm and 32 fF, in 37.0 um x 19.7 um (``layout/paths.py --block gsw`` and the capacitance extraction of gsw alone). The separate thick-oxide areas of the first version failed TGO.e and the inverter's tie failed NW.f1; one thick-oxide area now covers both devices of the inverter.
+
+INN bus over the followers
+--------------------------
+
+The core's followers reached its INN pin through 40 ohm. Full Metal2 to Metal5 plates over both followers brought that to 0.17 ohm but added 58 fF to INN. Strips of 0.8 um above each source strip, stacked to a TopMetal1 bus, give 0.22 ohm for 42 fF, and they were kept (``layout/paths.py --block core`` on the core's resistance extraction, capacitance from its capacitance extraction). The first source strip of each follower sits under the row's own drain and gate stubs and reaches its neighbours through the source comb, so its terminal is the worst at 0.33 ohm.
