@@ -20,29 +20,34 @@ def test_offset_steering():
     assert close(figures["steer_mv"], -60)
 
 
+@pytest.mark.parametrize("bench", ["gain", "gain_rc"])
 @pytest.mark.parametrize("error_10, error_50", [(0.01, -0.005), (-0.005, 0.01)])
-def test_gain_error_at_10_and_50(error_10, error_50):
-    figures, _ = run("gain", gain_error=error_10, gain_error_50=error_50)
+def test_gain_error_at_10_and_50(bench, error_10, error_50):
+    figures, _ = run(bench, gain_error=error_10, gain_error_50=error_50)
     assert close(figures["err_pct"], 100 * error_10, 0.02)
     assert close(figures["err50_pct"], 100 * error_50, 0.02)
 
 
-def test_ac_butterworth_corner():
-    figures, _ = run("ac", pole_hz="30meg", pole_100_hz="3meg", q=0.70710678)
-    assert close(figures["bw_g10_mhz"], 30, 0.02)
-    assert close(figures["bw_g100_mhz"], 3, 0.02)
+@pytest.mark.parametrize("bench", ["ac", "ac_rc"])
+@pytest.mark.parametrize("pole_10, pole_100", [(30, 3), (8, 12)])
+def test_ac_butterworth_corner(bench, pole_10, pole_100):
+    figures, _ = run(bench, pole_hz=f"{pole_10}meg", pole_100_hz=f"{pole_100}meg", q=0.70710678)
+    assert close(figures["bw_g10_mhz"], pole_10, 0.02)
+    assert close(figures["bw_g100_mhz"], pole_100, 0.02)
     assert abs(figures["peak_g10_db"]) < 0.05
 
 
-def test_ac_peaking():
+@pytest.mark.parametrize("bench", ["ac", "ac_rc"])
+def test_ac_peaking(bench):
     # second order with Q = 1: 1.25 dB of peaking, -3 dB at 1.272 f0
-    figures, _ = run("ac", pole_hz="20meg", q=1)
+    figures, _ = run(bench, pole_hz="20meg", q=1)
     assert close(figures["peak_g10_db"], 1.249, 0.02)
     assert close(figures["bw_g10_mhz"], 20 * math.sqrt((1 + math.sqrt(5)) / 2), 0.02)
 
 
-def test_ac_no_corner_in_sweep_fails():
-    figures, output = run("ac", pole_hz="10g", q=0.70710678)
+@pytest.mark.parametrize("bench", ["ac", "ac_rc"])
+def test_ac_no_corner_in_sweep_fails(bench):
+    figures, output = run(bench, pole_hz="10g", q=0.70710678)
     assert "bw_g10_mhz" not in figures
     assert "fail" in output.lower() or "error" in output.lower()
 
@@ -97,29 +102,3 @@ def test_missing_inner_net_fails():
     figures, output = run("offset", standin="standin_cells.spice")
     assert "vos_mv" not in figures
 
-
-@pytest.mark.parametrize("error_10, error_50", [(0.01, -0.005), (-0.005, 0.01)])
-def test_single_amplifier_gain_error_at_10_and_50(error_10, error_50):
-    figures, _ = run("gain_rc", gain_error=error_10, gain_error_50=error_50)
-    assert close(figures["err_pct"], 100 * error_10, 0.02)
-    assert close(figures["err50_pct"], 100 * error_50, 0.02)
-
-
-@pytest.mark.parametrize("pole_10, pole_100", [("30meg", "3meg"), ("8meg", "12meg")])
-def test_single_amplifier_ac_corners(pole_10, pole_100):
-    figures, _ = run("ac_rc", pole_hz=pole_10, pole_100_hz=pole_100, q=0.70710678)
-    assert close(figures["bw_g10_mhz"], float(pole_10[:-3]), 0.02)
-    assert close(figures["bw_g100_mhz"], float(pole_100[:-3]), 0.02)
-    assert abs(figures["peak_g10_db"]) < 0.05
-
-
-def test_single_amplifier_ac_peaking():
-    figures, _ = run("ac_rc", pole_hz="20meg", q=1)
-    assert close(figures["peak_g10_db"], 1.249, 0.02)
-    assert close(figures["bw_g10_mhz"], 20 * math.sqrt((1 + math.sqrt(5)) / 2), 0.02)
-
-
-def test_single_amplifier_ac_no_corner_fails():
-    figures, output = run("ac_rc", pole_hz="10g", q=0.70710678)
-    assert "bw_g10_mhz" not in figures
-    assert "fail" in output.lower() or "error" in output.lower()
