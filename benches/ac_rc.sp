@@ -17,7 +17,7 @@ xamp vdd 0 inp ref out ibias g10 g50 sen z_amp posnull
 
 .control
 set num_threads=1
-save out
+save inp out
 
 * gain 10
 op
@@ -29,7 +29,10 @@ meas ac bw10 when g10_db=corner10_db fall=last
 meas ac max10_db max g10_db
 let bw_g10_mhz = bw10/1e6
 let peak_g10_db = max10_db - ref10_db
-print bw_g10_mhz peak_g10_db ref10_db
+let on_db = vdb(out) - vdb(inp)
+meas ac on_1m_db find on_db at=1meg
+let err_1m_pct = 100*(10^(on_1m_db/20)/10 - 1)
+print bw_g10_mhz peak_g10_db ref10_db err_1m_pct
 
 * gain 100
 alter vg10 dc = 0

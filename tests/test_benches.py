@@ -102,3 +102,13 @@ def test_missing_inner_net_fails():
     figures, output = run("offset", standin="standin_cells.spice")
     assert "vos_mv" not in figures
 
+
+
+@pytest.mark.parametrize("a", [0.04, -0.03])
+def test_single_amplifier_error_at_1_mhz(a):
+    tau = 2e-6
+    figures, _ = run("ac_rc", tail_a=a, tail_tau=tau, pole_hz="300meg", q=0.5)
+    s = 2j * math.pi * 1e6 * tau
+    x = 1e6 / 300e6
+    expected = abs(1 - a * s / (1 + s)) / math.sqrt((1 - x * x) ** 2 + (x / 0.5) ** 2)
+    assert close(figures["err_1m_pct"], 100 * (expected - 1), 0.03)
