@@ -129,13 +129,13 @@ The two skewed corners set the largest raw offset of the input buffer.
 Results
 -------
 
-Every figure comes from ngspice runs of the testbenches in ``benches/`` under signoff, with the kit's models. Each run simulates the whole amplifier extracted from its layout (``build/gds/posnull.gds``), with the four isolated p-wells of the core and obuf added back as capacitors, so the tables below say "whole amplifier extracted". Each row gives the typical value at tt and the worst value over the corners, that is the one nearest its limit. For the offset each corner gives the mean minus and plus 3 sigma of 30 mismatch samples.
+Every figure comes from ngspice runs of the testbenches in ``benches/`` under signoff, with the kit's models. Each run simulates the whole amplifier extracted from its layout with capacitance only (``build/gds/posnull.gds``), with the four isolated p-wells of the core and obuf added back as capacitors, so the tables below say "whole amplifier extracted". The rows judged on the extraction with wire resistance as well are in the layout section below. Each row gives the typical value at tt and the worst value over the corners, that is the one nearest its limit. For the offset each corner gives the mean minus and plus 3 sigma of 30 mismatch samples.
 
 .. include:: datasheet_table.rst
    :start-after: .. part rows
    :end-before: .. part servo
 
-The noise row is an estimate from ngspice's .noise analysis. The model_bw row compares the behavioural model (``model/posnull_model.py``, parameters from block decks at the same corner, each block extracted from its own layout) with the gain-10 bandwidth of the whole amplifier extracted, in the same run of the model bench. The model reads from 6.0 % below (sf_hot) to 3.8 % above the transistors.
+The noise row is an estimate from ngspice's .noise analysis. The model_bw row compares the behavioural model (``model/posnull_model.py``, parameters from block decks at the same corner, each block extracted from its own layout) with the gain-10 bandwidth of the whole amplifier extracted, in the same run of the model bench. The model reads from 9.1 % below (sf_hot) to 2.2 % above the transistors (fs_cold).
 
 Servo on and off
 ~~~~~~~~~~~~~~~~
@@ -205,9 +205,11 @@ Curves
 Layout
 ------
 
-posnull is drawn whole: one block of 275.0 um by 288.6 um (79,359 um2), made by ``layout/posnull.py`` from the blocks that ``layout/core.py``, ``bias.py``, ``tz.py``, ``zcomp.py``, ``obuf.py``, ``gsw.py`` and ``rnet.py`` draw with the kit's PCells. It and every block drawn on its own are DRC-clean and matched to their schematics in ``signoff/amplifier.toml``, and every row above simulates posnull extracted. The core and rnet sit in a left column, tz, zcomp, obuf and the gain switches in a right column, with a routing channel between them, and a ring of substrate ties on VSS surrounds the block. The plan's target of 50,000 um2 is not met (``signoff/pending``).
+posnull is drawn whole: one block of 272.9 um by 290.9 um (79,372 um2), made by ``layout/posnull.py`` from the blocks that ``layout/core.py``, ``bias.py``, ``tz.py``, ``zcomp.py``, ``obuf.py``, ``gsw.py`` and ``rnet.py`` draw with the kit's PCells. It and every block drawn on its own are DRC-clean and matched to their schematics in ``signoff/amplifier.toml``. Every row above simulates posnull extracted with capacitance only, and ``signoff/amplifier.toml`` judges the gain at 10 and 50, the gain-10 bandwidth and peaking, the offset with no mismatch and the paths below on the extraction with wire resistance. The core and rnet sit in a left column, tz, zcomp, obuf and the gain switches in a right column, with a routing channel between them, and a ring of substrate ties on VSS surrounds the block. The plan's target of 50,000 um2 is not met (``signoff/pending``).
 
-Every pin is a Metal4 pin on the left or right edge, its position measured up from the bottom edge (``build/gds/posnull_pins.txt``, written by ``layout/posnull.py``).
+The wires that carry the feedback network's current set the gain as much as its resistors do, so they stay out of the channel. rnet sits at the outer end of its column with R1 next to the REF pin, INN runs on TopMetal1 from rnet's R1/R2 node to a bus over the core's followers, and T9 and T49 run on TopMetal2 from rnet's taps to TopMetal1 plates on the gain switches. The switches' other side drops onto a 1 um OUT trunk, and the OUT pin leaves that trunk below the switches, where no current flows.
+
+Pins are on the left or right edge, their positions measured up from the bottom edge (``build/gds/posnull_pins.txt``, written by ``layout/posnull.py``). REF is a Metal2 pin as tall as R1's plate, every other pin is on Metal4.
 
 .. list-table::
    :header-rows: 1
@@ -218,46 +220,74 @@ Every pin is a Metal4 pin on the left or right edge, its position measured up fr
      - width
    * - SEN
      - left
-     - 8.5 um
+     - 8.3 um
      - 0.3 um
    * - G50
      - left
-     - 9.4 um
+     - 9.2 um
      - 0.3 um
    * - G10
      - left
-     - 10.3 um
+     - 10.1 um
      - 0.3 um
    * - IBIAS
      - left
-     - 11.2 um
+     - 11.0 um
      - 0.3 um
    * - VSS
      - left
-     - 12.9 um
+     - 12.7 um
      - 2 um
    * - VDD
      - left
-     - 15.5 um
+     - 15.3 um
      - 2 um
+   * - REF
+     - left
+     - 61.6 um
+     - 4.8 um
    * - OUT
      - right
-     - 5.8 um
-     - 0.3 um
-   * - REF
-     - right
-     - 6.7 um
-     - 0.3 um
+     - 6.1 um
+     - 1 um
    * - INP
      - right
-     - 7.6 um
+     - 7.4 um
      - 0.3 um
    * - Z
      - right
-     - 131.4 um
+     - 125.6 um
      - 0.3 um
 
-Wiring capacitance from the whole amplifier's extraction against the same nets in the blocks extracted alone (``make wiring``, ``layout/wiring.py``, in the CI run of this landing; extracted layouts, with the isolated wells added back): Z 81.3 fF, of which 19.5 fF is wiring (budget 50 fF); INN 367.3 fF, of which 5.7 fF is wiring beyond the core (budget 100 fF); OUT 259.6 fF, of which 194.1 fF is beyond the gain switches, most of it obuf's own output and its isolated well (budget 300 fF).
+Wire resistance of the feedback network's paths, from a nodal solve of the whole amplifier extracted with wire resistance (``layout/paths.py``, rows of ``signoff/amplifier.toml``; each path stops at the rppd unit's Metal1, and a switch's channels count as its 50 ohm). The kit's high-resistance wire variant (20 ohm a cut against 9, 0.103 ohm/sq against 0.088) together with 85 C (0.353 %/K) multiplies a path by at most 2.7, the case of a path made only of cuts, and the last column gives that bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - typical
+     - budget
+     - high variant at 85 C, at most
+   * - REF pin to R1
+     - 0.51 ohm
+     - 1 ohm
+     - 1.36 ohm
+   * - followers' sources to the R1/R2 node
+     - 0.97 ohm
+     - 10 ohm
+     - 2.61 ohm
+   * - OUT branch through the G10 switch to T9, beyond Ron
+     - 2.27 ohm
+     - 9 ohm
+     - 6.08 ohm
+   * - OUT branch through the G50 switch to T49, beyond Ron
+     - 2.30 ohm
+     - 49 ohm
+     - 6.17 ohm
+
+At the bound, REF's path would take 0.14 % from the gain at gain 10 and the G10 path would add 0.07 %, against the gain error of |gain_rc_worst| on the resistance extraction.
+
+Wiring capacitance from the whole amplifier's capacitance extraction against the same nets in the blocks extracted alone (``make wiring``, ``layout/wiring.py``, in the CI run of this landing; extracted layouts, with the isolated wells added back): Z 82.2 fF, of which 20.4 fF is wiring (budget 50 fF); INN 413.5 fF, of which 9.4 fF is wiring beyond the core (budget 100 fF); OUT 309.0 fF, of which 217.4 fF is beyond the gain switches, most of it obuf's own output and its isolated well (160 fF; budget 300 fF).
 
 .. figure:: plots/posnull_layout.png
 

@@ -240,7 +240,7 @@ A second review read the plan's section beyond the specification (readout modes 
      - not built yet
      - hold_step bench at every corner, both edges, with signal and at both ends of the correction range
    * - G2
-     - Droop: in HOLD only the capacitor, the steering gate, the SEN switches and the steering switches may touch VC.
+     - Droop: 0.05 mV at the input over 100 us allows 0.1 mV on VC, a leakage of about 4.5 pA on 4.5 pF (first written as 4.5 fA, corrected by H2). In HOLD only the capacitor, the steering gate, the SEN switches and the steering switches may touch VC.
      - not built yet
      - droop bench at ff_hot and sf_hot with mismatch samples
    * - G3
@@ -295,13 +295,13 @@ Once posnull was drawn whole, a review extracted it with wire resistance as well
    * - H2
      - The droop budget of G2 was written as 4.5 fA where 0.1 mV on 4.5 pF over 100 us is 4.5 pA.
      - minor
-     - Corrected in the plan.
+     - Corrected in G2 above and in the plan.
      - Belongs to the droop bench of the readout modes, not built yet.
    * - K1
      - ``signoff extract`` writes one file name for either extraction, so a resistance row could read the capacitance netlist, or the whole sign-off could slow down 3.6 times.
      - serious
      - The resistance extraction has its own make rule (``make wire-extraction``) and folder (``build/extracted/rc``). ``signoff/amplifier.toml``, ``make wiring`` and the REF fault use it, and ``signoff/posnull.toml`` keeps the capacitance files.
-     - The ``gain_rc`` run of ``signoff/amplifier.toml`` simulates the resistance netlist: its cells file holds the extraction's 4,114 wire resistors.
+     - ``signoff/amplifier.toml``'s gain_rc bench at tt on the first drawing, extracted by the same rule: gain 9.41 at gain 10 (-5.87 %) and 45.93 at gain 50 (-8.14 %), the review's figures, so the rows read the resistance netlist (``signoff sim`` on a scratch checkout of that drawing).
    * - K2
      - 1 ohm from REF to R1 cannot be reached with the assembly's 3 x 3 arrays.
      - serious

@@ -154,7 +154,7 @@ The first trunk order put SEN left of INN in the routing channel. The core's INN
 Whole amplifier over its area target
 ------------------------------------
 
-The whole amplifier is 275 um x 289 um (79,400 um2) against a target of 50,000 um2. The leaves' own outlines add up to 45,500 um2, of which the core is 26,100 um2, so the target leaves only 4,500 um2 for the routing channel, the pin strip and the substrate ring. First attempt: every leaf other than the core and rnet in one right-hand column, 275 um x 311 um (85,400 um2). Second attempt: bias moved above the core, where it also sits next to the core's PB and VM pins, 79,400 um2. A smaller block needs smaller leaves: the row engine leaves a channel under every row and a spine column beside every block. No third arrangement was drawn. Putting bias beside rnet under the core would take the left column from 265 um to 224 um, but the right column (gain switches, obuf, tz and zcomp) is 254 um high, so the block would shrink by about 4 % (to about 75,600 um2, estimated from the outlines and not drawn), and moving the exit strip into the gaps between blocks would save about 15 um of height for 8 um more in the left column's gap. Neither comes near 50,000 um2, which is 1.1 times the leaves alone. The target stays open on the pending list with 79,359 um2.
+The whole amplifier was 275 um x 289 um (79,400 um2) when first drawn, and is 272.9 um x 290.9 um (79,372 um2) since the feedback network was drawn for resistance, against a target of 50,000 um2. The leaves' own outlines add up to 45,500 um2, of which the core is 26,100 um2, so the target leaves only 4,500 um2 for the routing channel, the pin strip and the substrate ring. First attempt: every leaf other than the core and rnet in one right-hand column, 275 um x 311 um (85,400 um2). Second attempt: bias moved above the core, where it also sits next to the core's PB and VM pins, 79,400 um2. A smaller block needs smaller leaves: the row engine leaves a channel under every row and a spine column beside every block. No third arrangement was drawn. Putting bias beside rnet under the core would take the left column from 265 um to 224 um, but the right column (gain switches, obuf, tz and zcomp) is 254 um high, so the block would shrink by about 4 % (to about 75,600 um2, estimated from the outlines and not drawn), and moving the exit strip into the gaps between blocks would save about 15 um of height for 8 um more in the left column's gap. Neither comes near 50,000 um2, which is 1.1 times the leaves alone. The target stays open on the pending list.
 
 KLU solver and the servo bench
 ------------------------------
@@ -170,7 +170,7 @@ In the same CI run the tz fault's build failed before it drew anything: the kit'
 Gain lost in the feedback network's wires
 -----------------------------------------
 
-The first drawing of the whole amplifier met every row on Magic's capacitance extraction, which has no wire resistance. Extracted with resistance, REF reached R1 through 95 ohm of 0.3 um Metal3 and Metal4 with single vias, T9 and T49 reached their switches through about 150 and 135 ohm counting the switch cell's own wiring, and the followers reached the R1/R2 node through about 83 ohm (``layout/paths.py`` on that extraction). The gain bench on it gave -5.31 % at gain 10 and -7.65 % at gain 50 at ss_cold, against the specification's 1.5 % (``signoff sim`` of ``benches/gain.sp`` on the resistance extraction of that drawing). The nets that carry the feedback current now leave the routing channel. R1 sits at a Metal2 REF pin on the left edge, INN runs on TopMetal1 from rnet to a bus over the core's followers, T9 and T49 run on TopMetal2 to TopMetal1 plates on the gain switches, every level of every stack has a full via array, and each figure is a row of ``signoff/amplifier.toml`` on the resistance extraction. The paths came to 0.51 ohm (REF), 0.97 ohm (INN), 2.27 ohm (gain 10) and 2.30 ohm (gain 50), and the gain error to +0.41 % and -0.31 % at ss_cold (``signoff sim`` of the ``paths`` and ``gain_rc`` benches).
+The first drawing of the whole amplifier met every row on Magic's capacitance extraction, which has no wire resistance. Extracted with resistance, REF reached R1 through 93 ohm of 0.3 um Metal3 and Metal4 with single vias, the output stage reached T9 and T49 through 149 and 132 ohm beyond the switches' channels, counting the switch cell's own wiring, and the followers reached the R1/R2 node through 81 ohm (``layout/paths.py`` on that extraction). On that extraction the gain was 9.41 at gain 10 (-5.87 %) and 45.93 at gain 50 (-8.14 %) at tt, against the specification's 1.5 % (``signoff sim`` of ``signoff/amplifier.toml``'s gain_rc bench on a scratch checkout of that drawing), and -5.31 % and -7.65 % at ss_cold (``benches/gain.sp`` on the same extraction). The nets that carry the feedback current now leave the routing channel. R1 sits at a Metal2 REF pin on the left edge, INN runs on TopMetal1 from rnet to a bus over the core's followers, T9 and T49 run on TopMetal2 to TopMetal1 plates on the gain switches, every level of every stack has a full via array, and each figure is a row of ``signoff/amplifier.toml`` on the resistance extraction. The paths came to 0.51 ohm (REF), 0.97 ohm (INN), 2.27 ohm (gain 10) and 2.30 ohm (gain 50), and the gain error to +0.41 % and -0.31 % at ss_cold (``signoff sim`` of the ``paths`` and ``gain_rc`` benches).
 
 Gain switch wiring against its capacitance
 ------------------------------------------

@@ -128,4 +128,4 @@ Results
 
 The rows are in ``signoff/posnull.toml`` (names starting with ``inamp_``) and are judged in every sign-off run, with both amplifiers extracted whole from the layout of posnull (``build/gds/posnull.gds``) and zpair extracted from its own. Their figures are in the README and in the datasheet's table.
 
-In the CI sign-off run of the whole amplifier drawn, every row is met at every corner, on both amplifiers extracted whole. At the worst corner the offset is -3.43 to +2.79 mV (mean -/+ 3 sigma, ss_cold), the least common-mode rejection of 30 samples is 89.5 dB at 1 kHz (sf_hot) and 62.5 dB at 1 MHz (ss_cold), the gain error at 10 is 0.37 % (sf_hot), the gain at 1 MHz is 1.49 % below the DC gain (ss_cold, against the 1.5 % limit), the differential bandwidth is 12.8 MHz at gain 10 (ss_cold), and 3.20 and 1.61 MHz at gains 50 and 100 (sf_hot), the common-mode peaking is 0.05 dB (ff_hot, gain 10) and none at gains 50 and 100, a 40 mV common-mode step overshoots 6.0 % (ff_hot), and the input common-mode range is -0.33 to +0.26 V around vdd/2 (ss_cold). The README lists the rows with their benches.
+In the CI sign-off run of the whole amplifier drawn, every row is met at every corner, on both amplifiers extracted whole with capacitance only. The wires of the two REF paths lie in the 2 kohm gain resistor, and by hand their 0.51 ohm each shifts the gain by -0.046 % at gain 10 (README, resistance extraction). At the worst corner the offset is -2.57 to +2.19 mV (mean -/+ 3 sigma, ss_cold), the least common-mode rejection of 30 samples is 91.1 dB at 1 kHz (fs_cold) and 63.6 dB at 1 MHz (ss_cold), the gain error at 10 is 0.37 % (sf_hot), the gain at 1 MHz is 1.49 % below the DC gain (ss_cold, against the 1.5 % limit), the differential bandwidth is 12.9 MHz at gain 10 (ss_cold), and 3.20 and 1.60 MHz at gains 50 and 100 (sf_hot), the common-mode peaking is 0.10 dB (ff_hot, gain 10) and none at gains 50 and 100, a 40 mV common-mode step overshoots 6.7 % (ff_hot), and the input common-mode range is -0.33 to +0.26 V around vdd/2 (ss_cold). The README lists the rows with their benches.
