@@ -149,3 +149,14 @@ def test_switch_alone(tmp_path, capsys):
     nmos, pmos = channels()
     assert status == 0
     assert found["gsw_path_ohm"] == pytest.approx(parallel(3 + nmos, 3 + pmos) - 50, abs=2e-3)
+
+
+def test_missing_net_fails(tmp_path, capsys):
+    status, found, _ = figures(tmp_path, capsys, netlist().replace("inn__", "inx__"))
+    assert status == 2 and not found
+
+
+def test_missing_output_stage_fails(tmp_path, capsys):
+    text = "\n".join(line for line in netlist().splitlines() if not line.startswith(("XN7", "XP8"))) + "\n"
+    status, found, _ = figures(tmp_path, capsys, text)
+    assert status == 2 and not found

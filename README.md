@@ -22,20 +22,20 @@ The figures come from the sign-off run of CI (`make signoff`, which runs `signof
 
 | row | limit | result | worst corner | netlist | bench |
 |---|---|---|---|---|---|
-| offset, mean plus and minus 3 sigma | within 4 mV | +1.91 mV | ss_cold | whole amplifier extracted | benches/offset.sp |
-| gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | whole amplifier extracted | benches/gain.sp |
-| bw_g10 | at least 20 MHz | 34.3 MHz | ss_cold | whole amplifier extracted | benches/ac.sp |
-| psrr_1k | at least 45 dB | 75.5 dB | sf_hot | whole amplifier extracted | benches/psrr.sp |
-| psrr_1m | at least 20 dB | 36.0 dB | ss_cold | whole amplifier extracted | benches/psrr.sp |
-| settle, offset at 20 us less its final value | within 1 mV | 0.010 mV | sf_hot | whole amplifier extracted | benches/settle.sp |
-| power at 3.3 V | at most 5 mW | 3.75 mW | tt | whole amplifier extracted | benches/power.sp |
-| bw_g100 (stretch) | at least 5 MHz | 5.41 MHz | ss_cold | whole amplifier extracted | benches/ac.sp |
-| noise_1m (stretch) | at most 15 nV/rtHz | 18.3 nV/rtHz, unmet | sf_hot | whole amplifier extracted, .noise | benches/noise.sp |
-| function_tt, gain of a 40 mV step | 9.5 to 10.5 | 10.03 | tt | whole amplifier extracted | benches/func.sp |
-| function, every corner | 9.5 to 10.5 | 10.04 | ss_cold | whole amplifier extracted | benches/func.sp |
-| stability_cfoa, peaking at gain 10 | at most 1 dB | 0.49 dB | ff_hot | whole amplifier extracted | benches/ac.sp |
+| offset, mean plus and minus 3 sigma | within 4 mV | +1.91 mV | ss_cold | whole amplifier, capacitance extraction | benches/offset.sp |
+| gain_error at gain 10 | within 1.5 % | 0.37 % | sf_hot | whole amplifier, capacitance extraction | benches/gain.sp |
+| bw_g10 | at least 20 MHz | 34.3 MHz | ss_cold | whole amplifier, capacitance extraction | benches/ac.sp |
+| psrr_1k | at least 45 dB | 75.5 dB | sf_hot | whole amplifier, capacitance extraction | benches/psrr.sp |
+| psrr_1m | at least 20 dB | 36.0 dB | ss_cold | whole amplifier, capacitance extraction | benches/psrr.sp |
+| settle, offset at 20 us less its final value | within 1 mV | 0.010 mV | sf_hot | whole amplifier, capacitance extraction | benches/settle.sp |
+| power at 3.3 V | at most 5 mW | 3.75 mW | tt | whole amplifier, capacitance extraction | benches/power.sp |
+| bw_g100 (stretch) | at least 5 MHz | 5.41 MHz | ss_cold | whole amplifier, capacitance extraction | benches/ac.sp |
+| noise_1m (stretch) | at most 15 nV/rtHz | 18.3 nV/rtHz, unmet | sf_hot | whole amplifier, capacitance extraction, .noise | benches/noise.sp |
+| function_tt, gain of a 40 mV step | 9.5 to 10.5 | 10.03 | tt | whole amplifier, capacitance extraction | benches/func.sp |
+| function, every corner | 9.5 to 10.5 | 10.04 | ss_cold | whole amplifier, capacitance extraction | benches/func.sp |
+| stability_cfoa, peaking at gain 10 | at most 1 dB | 0.49 dB | ff_hot | whole amplifier, capacitance extraction | benches/ac.sp |
 | stability_servo, phase margin | at least 60 deg | 67.2 deg | ss_cold | every block extracted from its own layout, the loop broken between the comparison pair and the integrator | benches/servo.sp |
-| model_bw, model against transistors on gain-10 bandwidth | within 15 % | -9.1 % | sf_hot | whole amplifier extracted, against the model built from the blocks extracted alone | model/bench.py |
+| model_bw, model against transistors on gain-10 bandwidth | within 15 % | -9.1 % | sf_hot | whole amplifier, capacitance extraction, against the model built from the blocks extracted alone | model/bench.py |
 
 The project adds rows of its own, judged the same way:
 
@@ -52,7 +52,7 @@ The project adds rows of its own, judged the same way:
 
 Every row that is not met, and every part of the specification that is not built yet, stands in [signoff/pending](signoff/pending), which CI prints. The overload recovery misses its own 2 us at every corner (3.4 us at ss_cold to 5.2 us at sf_hot, whole amplifier extracted). The three attempts at it are in doc/failures.rst.
 
-The same netlist runs with the servo on and off side by side in the func bench (same CI run, whole amplifier extracted). The uncompensated amplifier shows the raw buffer offset and the followers' gain loss.
+The same netlist runs with the servo on and off side by side in the func bench (same CI run, whole amplifier, capacitance extraction). The uncompensated amplifier shows the raw buffer offset and the followers' gain loss.
 
 | corner | gain, servo on | offset, servo on | gain, servo off | offset, servo off |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ The nets that carry the feedback network's current stay out of the channel. rnet
 
 `make wiring` (layout/wiring.py and layout/paths.py, run by CI after the sign-off; the tables are from the CI run of this landing) prints the extracted capacitance of the three nets that set the bandwidth, against the same nets in the blocks extracted alone, and the resistance of the feedback network's paths. The capacitances come from the capacitance extraction, the resistances from the extraction with wire resistance, and the isolated p-wells of the core and of obuf are included as capacitors (layout/add_wells.py).
 
-| net | whole amplifier extracted | in the blocks alone | wiring beyond | budget |
+| net | whole amplifier, capacitance extraction | in the blocks alone | wiring beyond | budget |
 |---|---|---|---|---|
 | Z | 82.2 fF | 61.8 fF (tz, zcomp, obuf) | 20.4 fF | at most 50 fF |
 | INN | 413.5 fF | 404.1 fF (core) | 9.4 fF | at most 100 fF |
