@@ -285,7 +285,9 @@ Wire resistance of the feedback network's paths, from a nodal solve of the whole
      - 49 ohm
      - 6.17 ohm
 
-At the bound, REF's path would take 0.14 % from the gain at gain 10 and the G10 path would add 0.07 %, against the gain error of |gain_rc_worst| on the resistance extraction.
+At the bound, REF's path would take 0.14 % from the gain at gain 10 and the G10 path would add 0.07 %, against the worst gain error of +0.44 % on the resistance extraction (amplifier_gain_error, sf_hot, CI run of this landing).
+
+On the extraction with wire resistance (``signoff/amplifier.toml`` at tt, ss_cold, ff_hot and sf_hot, CI run of this landing) the DC gain error is at most +0.44 % at gain 10 (sf_hot) and -0.31 % at gain 50 (ss_cold), the gain-10 bandwidth at least 38.1 MHz (sf_hot) with at most 0.75 dB of peaking (ff_hot), the gain at 1 MHz at most 1.06 % below 10 (ss_cold), the gain-100 bandwidth at least 5.21 MHz (ss_cold), the offset with no mismatch within 0.29 mV (ff_hot), and the output range at least -0.41 to +0.60 V around REF (ss_cold).
 
 Wiring capacitance from the whole amplifier's capacitance extraction against the same nets in the blocks extracted alone (``make wiring``, ``layout/wiring.py``, in the CI run of this landing; extracted layouts, with the isolated wells added back): Z 82.2 fF, of which 20.4 fF is wiring (budget 50 fF); INN 413.5 fF, of which 9.4 fF is wiring beyond the core (budget 100 fF); OUT 309.0 fF, of which 217.4 fF is beyond the gain switches, most of it obuf's own output and its isolated well (160 fF; budget 300 fF).
 

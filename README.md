@@ -66,18 +66,18 @@ The offset servo crosses over between 96 kHz (sf_hot) and 150 kHz (fs_cold) with
 
 ### On the resistance extraction
 
-The wires of the feedback network carry its current, so they set the gain as much as its resistors do. signoff/amplifier.toml judges the whole amplifier extracted with wire resistance at tt, ss_cold, ff_hot and sf_hot (same CI run), from decks with one amplifier each, because operating points on that netlist converge slowly. The gain, bandwidth, peaking and in-band rows repeat rows of the specification and our own, and the offset and range rows check that the wires' drops leave the bias where the capacitance extraction has it. The path rows come from `layout/paths.py`, a nodal solve of that extraction: each path stops at the rppd unit's Metal1, and each switch finger's channel takes its share of 50 ohm by width.
+The wires of the feedback network carry its current, so they set the gain as much as its resistors do. signoff/amplifier.toml judges the whole amplifier extracted with wire resistance at tt, ss_cold, ff_hot and sf_hot (same CI run), from decks with one amplifier each, because operating points on that netlist converge slowly. The gain, bandwidth, peaking and in-band rows repeat rows of the specification and our own, and the offset and range rows show what the wires' drops do to the bias. The path rows come from `layout/paths.py`, a nodal solve of that extraction: each path stops at the rppd unit's Metal1, and each switch finger's channel takes its share of 50 ohm by width.
 
 | row | limit | result | worst corner | bench |
 |---|---|---|---|---|
-| amplifier_gain_error, the specification's gain_error | within 1.5 % | @@ge10@@ | @@ge10c@@ | benches/gain_rc.sp |
-| amplifier_gain_error_g50, at gain 50 | within 1.5 % | @@ge50@@ | @@ge50c@@ | benches/gain_rc.sp |
-| amplifier_bw_g10 | at least 20 MHz | @@bw10@@ | @@bw10c@@ | benches/ac_rc.sp |
-| amplifier_peak_g10, the specification's stability_cfoa | at most 1 dB | @@pk10@@ | @@pk10c@@ | benches/ac_rc.sp |
-| amplifier_bw_g100 (stretch) | at least 5 MHz | @@bw100@@ | @@bw100c@@ | benches/ac_rc.sp |
-| amplifier_offset, no mismatch | within 1 mV | @@vos@@ | @@vosc@@ | benches/offset.sp |
-| amplifier_band_err_1m, gain at 1 MHz against 10 | within 1.5 % | @@b1m@@ | @@b1mc@@ | benches/ac_rc.sp |
-| amplifier_swing_high and _low, output range around REF | beyond +/- 0.3 V | @@swh@@ and @@swl@@ V | @@swc@@ | benches/swing.sp |
+| amplifier_gain_error, the specification's gain_error | within 1.5 % | +0.44 % | sf_hot | benches/gain_rc.sp |
+| amplifier_gain_error_g50, at gain 50 | within 1.5 % | -0.31 % | ss_cold | benches/gain_rc.sp |
+| amplifier_bw_g10 | at least 20 MHz | 38.1 MHz | sf_hot | benches/ac_rc.sp |
+| amplifier_peak_g10, the specification's stability_cfoa | at most 1 dB | 0.75 dB | ff_hot | benches/ac_rc.sp |
+| amplifier_bw_g100 (stretch) | at least 5 MHz | 5.21 MHz | ss_cold | benches/ac_rc.sp |
+| amplifier_offset, no mismatch | within 1 mV | -0.29 mV | ff_hot | benches/offset.sp |
+| amplifier_band_err_1m, gain at 1 MHz against 10 | within 1.5 % | -1.06 % | ss_cold | benches/ac_rc.sp |
+| amplifier_swing_high and _low, output range around REF | beyond +/- 0.3 V | +0.60 and -0.41 V | ss_cold | benches/swing.sp |
 | ref_path_ohm, REF pin to R1 | at most 1 ohm | 0.51 ohm | every corner | layout/paths.py |
 | inn_path_ohm, followers to the R1/R2 node | at most 10 ohm | 0.97 ohm | every corner | layout/paths.py |
 | r2_path_g10_ohm, OUT's branch through the G10 switch to T9, beyond Ron | at most 9 ohm | 2.27 ohm | every corner | layout/paths.py |
@@ -92,7 +92,7 @@ The same figures at tt on both extractions (same CI run; benches/gain.sp and ben
 | bw_g10 | 45.5 MHz | 47.0 MHz |
 | bw_g100 | 6.47 MHz | 6.28 MHz |
 
-At ss_cold bw_g100 is 5.21 MHz on the resistance extraction (amplifier_bw_g100, benches/ac_rc.sp). The gain-10 bandwidth comes out higher with wire resistance than without, and the cause is not found. At ss_cold (benches/ac_rc.sp by `signoff sim` on scratch copies of the netlist) it was 39.1 MHz with every wire resistor, 38.2 MHz with the supply wires shorted, and 34.4 MHz on the capacitance extraction with its rppd units set for a post-layout netlist as in the other, and no single group of nets (the core's, the other blocks', the top level's) accounted for the difference. That extraction also puts 47 to 89 ohm between the supply pins and the devices' sources, which lowers the supply current at ss_cold from 1.15 to 1.08 mA (pending list, `supply_rails`). The first drawing, with 93 ohm from REF to R1, gave 9.41 at gain 10 (-5.87 %) and 45.93 at gain 50 (-8.14 %) at tt on its resistance extraction (benches/gain_rc.sp by `signoff sim` on a scratch checkout of that drawing, doc/failures.rst).
+At ss_cold bw_g100 is 5.21 MHz on the resistance extraction (amplifier_bw_g100, benches/ac_rc.sp). The gain-10 bandwidth comes out higher with wire resistance than without, and the cause is not found. At ss_cold (benches/ac_rc.sp by `signoff sim` on scratch copies of the netlist) it was 39.1 MHz with every wire resistor, 38.2 MHz with the supply wires shorted, and 34.4 MHz on the capacitance extraction with its rppd units set for a post-layout netlist as in the other, and no single group of nets (the core's, the other blocks', the top level's) accounted for the difference. That extraction also puts 47 to 89 ohm between the supply pins and the devices' sources, and the supply current at ss_cold is 1.08 mA on it, 1.21 mA with the supply wires shorted, and 1.15 mA on the capacitance extraction (one operating point each, pending list, `supply_rails`). The first drawing, with 93 ohm from REF to R1, gave 9.41 at gain 10 (-5.87 %) and 45.93 at gain 50 (-8.14 %) at tt on its resistance extraction (benches/gain_rc.sp by `signoff sim` on a scratch checkout of that drawing, doc/failures.rst).
 
 The instrumentation amplifier joins the two REF pins, so both REF paths lie in its 2 kohm gain resistor. Its rows stay on the capacitance extraction, and by hand a REF path r shifts its gain by -(G - 1)/G times r/1 kohm: with r = 0.51 ohm that is -0.046 % at gain 10 and -0.050 % at gains 50 and 100.
 
@@ -208,7 +208,7 @@ make test       # the project's own tests (pytest)
 
 Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest, numpy, scipy, matplotlib). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-CI (`.ci/run`) runs `make setup`, `make signoff`, `make wiring`, `make datasheet` and `make test` in a fresh clone. `make signoff` first draws every block and posnull whole, and extracts them (`make layouts`: the GDS files, their LVS netlists and the extracted netlists with the isolated wells added back, all in build/, and posnull once more with wire resistance, in build/extracted/rc, by `make wire-extraction`). `make wiring` prints the wiring capacitance of Z, INN and OUT and the resistance of the feedback network's paths from those extractions. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from the sign-off run (doc/plots.py). The whole CI run of this landing took @@ci_s@@ s (@@ci_min@@ minutes) on this machine's 8 cores, most of it the sign-off of signoff/posnull.toml (its rows took @@posnull_s@@ s): the instrumentation amplifier's transients, the 150 samples each of the offset and inamp_match benches and the overload transient, all on the whole amplifier extracted. The rows of signoff/amplifier.toml on the extraction with wire resistance took @@amp_s@@ s. The AC, DC-sweep and transient benches save only the nodes they measure.
+CI (`.ci/run`) runs `make setup`, `make signoff`, `make wiring`, `make datasheet` and `make test` in a fresh clone. `make signoff` first draws every block and posnull whole, and extracts them (`make layouts`: the GDS files, their LVS netlists and the extracted netlists with the isolated wells added back, all in build/, and posnull once more with wire resistance, in build/extracted/rc, by `make wire-extraction`). `make wiring` prints the wiring capacitance of Z, INN and OUT and the resistance of the feedback network's paths from those extractions. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from the sign-off run (doc/plots.py). The whole CI run of this landing took 1848 s (31 minutes) on this machine's 8 cores, most of it the sign-off of signoff/posnull.toml (its rows took 1301 s): the instrumentation amplifier's transients, the 150 samples each of the offset and inamp_match benches and the overload transient, all on the whole amplifier extracted. The rows of signoff/amplifier.toml on the extraction with wire resistance took 191 s. The AC, DC-sweep and transient benches save only the nodes they measure.
 
 While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise). `make review` runs the design-review rows of review/review.toml and review/review_r3.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (review/crossings.toml). Both copy signoff's table to review/results/ and are summarised in review/README.md and doc/design_review.rst. At the crossings every row holds except the plan's Z-mirror pole budget, which is on the pending list.
 
