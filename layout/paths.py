@@ -13,8 +13,8 @@ from scipy.sparse.linalg import spsolve
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from add_wells import InputError, logical_lines, spice_value  # noqa: E402
 
-# Each gain switch is taken at this on-resistance, shared among its fingers by width. Only the
-# wiring beyond it is reported, and a switch's fingers are far apart, so its value only weights them.
+# Each gain switch's channels together are taken at this on-resistance, shared among the fingers by
+# width. Only the wiring beyond it is reported, so the value only sets how the current divides.
 SWITCH_RON = 50.0
 
 # The kit's rppd model under postsim=1 drops rqrc/w of each head's resistance and leaves that much to the

@@ -66,7 +66,7 @@ The offset servo crosses over between 96 kHz (sf_hot) and 150 kHz (fs_cold) with
 
 ### On the resistance extraction
 
-The wires of the feedback network carry its current, so they set the gain as much as its resistors do. signoff/amplifier.toml judges the whole amplifier extracted with wire resistance at tt, ss_cold, ff_hot and sf_hot (same CI run), from decks with one amplifier each, because operating points on that netlist converge slowly. The gain, bandwidth, peaking and in-band rows repeat rows of the specification and our own, and the offset and range rows show what the wires' drops do to the bias. The path rows come from `layout/paths.py`, a nodal solve of that extraction: each path stops at the rppd unit's Metal1, and each switch finger's channel takes its share of 50 ohm by width.
+The wires of the feedback network carry its current, so they set the gain as much as its resistors do. signoff/amplifier.toml judges the whole amplifier extracted with wire resistance at tt, ss_cold, ff_hot and sf_hot (same CI run, SIGNOFF PASS, with the REF fault caught by ref_path_ohm), from decks with one amplifier each, because operating points on that netlist converge slowly. The gain, bandwidth, peaking and in-band rows repeat rows of the specification and our own, and the offset and range rows show what the wires' drops do to the bias. The path rows come from `layout/paths.py`, a nodal solve of that extraction: each path stops at the rppd unit's Metal1, and each switch finger's channel takes its share of 50 ohm by width.
 
 | row | limit | result | worst corner | bench |
 |---|---|---|---|---|
