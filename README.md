@@ -208,7 +208,7 @@ make test       # the project's own tests (pytest)
 
 Both start with `make setup`, which installs the Debian and PyPI packages the project uses (patch, rsync, pytest, numpy, scipy, matplotlib). The EDA tools come with the machine: ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off tool. posnull needs `signoff`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list.
 
-CI (`.ci/run`) runs `make setup`, `make signoff`, `make wiring`, `make datasheet` and `make test` in a fresh clone. `make signoff` first draws every block and posnull whole, and extracts them (`make layouts`: the GDS files, their LVS netlists and the extracted netlists with the isolated wells added back, all in build/, and posnull once more with wire resistance, in build/extracted/rc, by `make wire-extraction`). `make wiring` prints the wiring capacitance of Z, INN and OUT and the resistance of the feedback network's paths from those extractions. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from the sign-off run (doc/plots.py). The whole CI run of this landing took 1848 s (31 minutes) on this machine's 8 cores, most of it the sign-off of signoff/posnull.toml (its rows took 1301 s): the instrumentation amplifier's transients, the 150 samples each of the offset and inamp_match benches and the overload transient, all on the whole amplifier extracted. The rows of signoff/amplifier.toml on the extraction with wire resistance took 191 s. The AC, DC-sweep and transient benches save only the nodes they measure.
+CI (`.ci/run`) runs `make setup`, `make signoff`, `make wiring`, `make datasheet` and `make test` in a fresh clone. `make signoff` first draws every block and posnull whole, and extracts them (`make layouts`: the GDS files, their LVS netlists and the extracted netlists with the isolated wells added back, all in build/, and posnull once more with wire resistance, in build/extracted/rc, by `make wire-extraction`). `make wiring` prints the wiring capacitance of Z, INN and OUT and the resistance of the feedback network's paths from those extractions. `make datasheet` regenerates doc/datasheet_table.rst and the plots in doc/plots/ from the sign-off run (doc/plots.py). The whole CI run of this landing took 1706 s (28 minutes) on this machine's 8 cores, most of it the sign-off of signoff/posnull.toml (its rows took 1136 s): the instrumentation amplifier's transients, the 150 samples each of the offset and inamp_match benches and the overload transient, all on the whole amplifier extracted. The rows of signoff/amplifier.toml on the extraction with wire resistance took 216 s. The AC, DC-sweep and transient benches save only the nodes they measure.
 
 While designing, `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner. `make checks` runs two one-off checks of the kit's models (junction capacitance at the operating point, rppd thermal noise). `make review` runs the design-review rows of review/review.toml and review/review_r3.toml, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (review/crossings.toml). Both copy signoff's table to review/results/ and are summarised in review/README.md and doc/design_review.rst. At the crossings every row holds except the plan's Z-mirror pole budget, which is on the pending list.
 
