@@ -135,7 +135,7 @@ Every figure comes from ngspice runs of the testbenches in ``benches/`` under si
    :start-after: .. part rows
    :end-before: .. part servo
 
-The noise row is an estimate from ngspice's .noise analysis. The model_bw row compares the behavioural model (``model/posnull_model.py``, parameters from block decks at the same corner, each block extracted from its own layout) with the gain-10 bandwidth of the whole amplifier extracted, in the same run of the model bench. The model reads from 9.1 % below (sf_hot) to 2.2 % above the transistors (fs_cold).
+The noise row is an estimate from ngspice's .noise analysis. The model_bw row compares the behavioural model (``model/posnull_model.py``, parameters from block decks at the same corner, each block extracted from its own layout) with the gain-10 bandwidth of the whole amplifier extracted with capacitance only, in the same run of the model bench. The model reads from 9.1 % below (sf_hot) to 2.2 % above the transistors (fs_cold).
 
 Servo on and off
 ~~~~~~~~~~~~~~~~

@@ -286,7 +286,7 @@ Once posnull was drawn whole, a review extracted it with wire resistance as well
      - Wire resistance in the feedback network. On the first drawing REF reached R1 through 95 ohm and T9 and T49 their switches through 120 to 126 and 104 to 110 ohm, and gain 10 was 9.41 at tt (-5.87 %) on the resistance extraction.
      - serious
      - R1 at the REF pin, now a Metal2 pin on the left edge. T9 and T49 on TopMetal2 from rnet's taps to TopMetal1 plates on the switches, a full via array at every level. Budgets of 0.1 % of each resistor.
-     - Rows ref_path_ohm, r2_path_g10_ohm, r2_path_g50_ohm, amplifier_gain_error and amplifier_gain_error_g50 of ``signoff/amplifier.toml``, on the resistance extraction. ``signoff sim``: 0.51, 2.27 and 2.30 ohm; gain error +0.41 % (gain 10) and -0.31 % (gain 50) at ss_cold, +0.37 % and -0.08 % at ff_hot. The first drawing gave -5.31 % and -7.65 % at ss_cold (``benches/gain.sp`` on its resistance extraction).
+     - Rows ref_path_ohm, r2_path_g10_ohm, r2_path_g50_ohm, amplifier_gain_error and amplifier_gain_error_g50 of ``signoff/amplifier.toml``, on the resistance extraction. ``signoff sim``: 0.51, 2.27 and 2.30 ohm; gain error +0.41 % (gain 10) and -0.31 % (gain 50) at ss_cold, +0.37 % and -0.08 % at ff_hot. In the CI run of this landing the gain error at 10 is worst at sf_hot, +0.44 %, at the four corners of ``signoff/amplifier.toml``. The first drawing gave -5.31 % and -7.65 % at ss_cold (``benches/gain.sp`` on its resistance extraction).
    * - H3
      - INN's wires. The followers reached the R1/R2 node through 88 to 113 ohm, which adds to Rinv and costs bandwidth at every gain.
      - serious

@@ -51,7 +51,7 @@ Gains between the pins' settings (20, 30, 70) are taps at (G - 1) R1 that keep t
 
 ## Where the model and the transistors differ
 
-- The block responses are not exactly the low-order forms above. The fits miss part of the phase of the mirrors, the sensing and Yf near 50 MHz, and the model reads below the whole amplifier at most corners, by up to 9.1 % at sf_hot in the CI run of this landing.
+- The block responses are not exactly the low-order forms above. The fits miss part of the phase of the mirrors, the sensing and Yf near 50 MHz, and the model reads below the whole amplifier at most corners, by up to 9.1 % at sf_hot in the CI run of this landing (blocks and whole amplifier from their capacitance extractions).
 - The blocks share one bias cell in the amplifier, and the output stage's swing couples into the core's bias lines there. The decks leave this out.
 - The block decks simulate each block extracted from its own layout, so the wiring between blocks (about 20 fF on Z and 190 fF on OUT beyond the gain switches, `make wiring`) is in the whole amplifier that the model is compared with, but not in the model's parameters.
 - Offset is the systematic part at the operating point. Mismatch is left to the offset bench.
