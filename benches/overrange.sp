@@ -2,7 +2,7 @@ posnull recovery after INP is held 100 mV beyond the input range for 10 us, gain
 .include spice/core.spice
 .include spice/posnull.spice
 
-* The input range is at most +105 and -87 mV at gain 10 and a tenth of that at gain 100 (swing bench),
+* The input range is at most +105 and -87 mV at gain 10 (swing bench) and narrower at gain 100,
 * so 0.21 V and 0.11 V put INP at least 100 mV beyond it at every corner.
 vdd vdd 0 {vdd}
 vref ref_src 0 {vdd/2}

@@ -3,7 +3,7 @@ posnull datasheet
 
 posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous offset servo. It sits between an image sensor's column readout and its ADC and gives OUT = REF + G (INP - REF), with G set to 10, 50 or 100 by two pins. The feedback network is inside the cell, so it is placed as a complete gain stage with no external resistors.
 
-The input buffer is a class-AB complementary source follower. It gives the amplifier its speed, but the threshold mismatch between its NMOS and PMOS followers leaves tens of millivolts of offset, more at the skewed corners. A slow servo takes that offset out. A common-centroid PMOS pair compares INP with INN, an integrator on a MIM capacitor holds the error, and a steering pair feeds it back as two currents into the buffer's level shifters until INN sits on INP. What is left is the offset of the comparison pair and of the mirrors at the high-impedance node. The servo crosses over at 100 to 150 kHz, so it settles within about 10 us of power-up and also rejects slow supply ripple. Above its crossover the buffer works on its own, as in any current-feedback amplifier, so the gain error in band is that of the followers rather than the DC figure.
+The input buffer is a class-AB complementary source follower. It gives the amplifier its speed, but the threshold mismatch between its NMOS and PMOS followers leaves tens of millivolts of offset, more at the skewed corners. A slow servo takes that offset out. A common-centroid PMOS pair compares INP with INN, an integrator on a MIM capacitor holds the error, and a steering pair feeds it back as two currents into the buffer's level shifters until INN sits on INP. What is left is the offset of the comparison pair and of the mirrors at the high-impedance node. The servo crosses over near 100 kHz, so it settles within about 10 us of power-up and also rejects slow supply ripple. Above its crossover the buffer works on its own, as in any current-feedback amplifier, so the gain error in band is that of the followers rather than the DC figure.
 
 Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor. There is no logic and no clock.
 
@@ -19,7 +19,7 @@ Pins
    * - VDD, VSS
      - supply, 3.0 to 3.6 V
    * - INP
-     - signal input, MOS gates only
+     - signal input, MOS gates only. Drive it from at most 1 kohm, as every testbench does. A source of several kohm peaks the gain-10 response past 1 dB at the fast corners.
    * - REF
      - foot of the internal 1 kohm R1. The output is referred to REF and the current of the feedback network flows in it, so it must be driven from a low impedance (1 ohm in the testbenches).
    * - OUT
@@ -82,6 +82,11 @@ Operating conditions
      - 2
      -
      - pF
+   * - source resistance at INP
+     -
+     -
+     - 1
+     - kohm
    * - REF and INP common mode
      - vdd/2 - 0.2
      - vdd/2
@@ -129,7 +134,7 @@ The two skewed corners set the largest raw offset of the input buffer.
 Results
 -------
 
-Every figure comes from ngspice runs of the testbenches in ``benches/`` under signoff, with the kit's models. Each run simulates the whole amplifier extracted from its layout with capacitance only (``build/gds/posnull.gds``), with the four isolated p-wells of the core and obuf added back as capacitors, so the tables below say "whole amplifier extracted". The rows judged on the extraction with wire resistance as well are in the layout section below. Each row gives the typical value at tt and the worst value over the corners, that is the one nearest its limit. For the offset each corner gives the mean minus and plus 3 sigma of 30 mismatch samples.
+Every figure comes from ngspice runs of the testbenches in ``benches/`` under signoff, with the kit's models. Each run simulates the whole amplifier extracted from its layout with capacitance only (``build/gds/posnull.gds``), with the four isolated p-wells of the core and obuf added back as capacitors, so the tables below say "whole amplifier extracted". The rows judged on the extraction with wire resistance as well are in the layout section below. Each row gives the typical value at tt and the worst value over the corners, that is the one nearest its limit. For the offset each corner gives the mean minus and plus 3 sigma of 30 mismatch samples. The other rows, apart from the instrumentation amplifier's offset and rejection, are taken without mismatch, so the gain error leaves out the spread of the resistor ratio R2/R1.
 
 .. include:: datasheet_table.rst
    :start-after: .. part rows
@@ -155,7 +160,7 @@ The supply rejection is input-referred, at gain 10, from the supply ripple at OU
 Ranges
 ~~~~~~
 
-The output range is where the incremental gain at gain 10 stays within 1 % of 10 with the servo closed and REF at vdd/2. The input range at gain G is the output range divided by G, so at gain 100 it is a tenth of the gain-10 figure.
+The output range is where the incremental gain at gain 10 stays within 1 % of 10 with the servo closed and REF at vdd/2. At gains 50 and 100 the output range is narrower than at gain 10, because the larger R2 takes the incremental gain out of 1 % sooner, so the gain-10 range divided by G overstates the input range there. The output window does not move with REF, so a REF away from vdd/2 shortens the range on the side that it moves toward.
 
 .. include:: datasheet_table.rst
    :start-after: .. part ranges
@@ -304,7 +309,7 @@ The core alone (ibuf, cmp and integ) is 147 um by 178 um and is signed off on it
 Use
 ---
 
-Give REF a low-impedance source, because R1's current flows in it. At gain 10 an output 0.8 V above REF draws 80 uA from REF. Hold SEN high in normal operation. After power-up the servo starts from zero correction, and the settle row gives the offset error 20 us after the supply starts to rise. A rising edge of SEN restarts the servo in the same way, but it has no testbench of its own. The input range shrinks with the gain, so at gain 100 the input must stay within a tenth of the gain-10 range in the table above.
+Give REF a low-impedance source, because R1's current flows in it. At gain 10 an output 0.8 V above REF draws 80 uA from REF. Hold SEN high in normal operation. After power-up the servo starts from zero correction, and the settle row gives the offset error 20 us after the supply starts to rise. A rising edge of SEN restarts the servo in the same way, but it has no testbench of its own. At gains 50 and 100 the input range is narrower than the gain-10 range in the table above divided by G (see Ranges).
 
 Instrumentation amplifier
 -------------------------

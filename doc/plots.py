@@ -354,8 +354,9 @@ def ranges(run):
     rows = []
     for corner, figures in swing.items():
         low, high = figures["out_lo_v"], figures["out_hi_v"]
-        rows.append([corner, f"{low:+.2f} to {high:+.2f}"]
-                    + [f"{1000 * low / gain:+.1f} to {1000 * high / gain:+.1f}" for gain in (10, 50, 100)])
+        # the swing bench runs at gain 10 only
+        rows.append([corner, f"{low:+.2f} to {high:+.2f}",
+                     f"{1000 * low / 10:+.1f} to {1000 * high / 10:+.1f}"])
     return rows
 
 
@@ -392,8 +393,7 @@ def write_tables(run, path):
                          "1 MHz, SEN high (dB)", "1 MHz, SEN low (dB)"], rejection) + [""]
 
     lines += [".. part ranges", "", f"From {run.source('swing')}.", ""]
-    lines += list_table(["corner", "output around REF (V)", "input at gain 10 (mV)", "input at gain 50 (mV)",
-                         "input at gain 100 (mV)"], ranges(run)) + [""]
+    lines += list_table(["corner", "output around REF (V)", "input at gain 10 (mV)"], ranges(run)) + [""]
 
     lines += [".. part sources", ""]
     for plot, bench in SOURCES.items():

@@ -62,7 +62,7 @@ The same netlist runs with the servo on and off side by side in the func bench (
 | sf_hot | 10.03 | -0.11 mV | 9.87 | -31.1 mV |
 | fs_cold | 10.03 | -0.10 mV | 5.63 (clipped) | 105.7 mV |
 
-The offset servo crosses over between 96 kHz (sf_hot) and 150 kHz (fs_cold) with 66 to 72 dB of loop gain at 10 Hz (benches/servo.sp, every block extracted from its own layout).
+The offset servo crosses over near 100 kHz, with 66 to 72 dB of loop gain at 10 Hz (benches/servo.sp, every block extracted from its own layout).
 
 ### On the resistance extraction
 
@@ -118,15 +118,15 @@ signoff notes that every inamp bench reaches its operating point only through ng
 
 ### Ranges
 
-The output range is where the incremental gain at gain 10 stays within 1 % of 10 with the servo closed (benches/swing.sp, REF at vdd/2). The input range at gain G is taken as the output range divided by G, so at gain 100 it is a tenth of the gain-10 figure below. The common-mode columns give the gain-10 bandwidth with REF and INP together at vdd/2 - 0.2 V, vdd/2 and vdd/2 + 0.2 V (benches/band.sp).
+The output range is where the incremental gain at gain 10 stays within 1 % of 10 with the servo closed (benches/swing.sp, REF at vdd/2). At gains 50 and 100 the output range is narrower than at gain 10, because the larger R2 takes the incremental gain out of 1 % sooner, so the gain-10 range divided by G overstates the input range there. The output window does not move with REF, so a REF away from vdd/2 shortens the range on the side that it moves toward. The common-mode columns give the gain-10 bandwidth with REF and INP together at vdd/2 - 0.2 V, vdd/2 and vdd/2 + 0.2 V (benches/band.sp).
 
-| corner | output range around REF | input range at gain 10 | input range at gain 50 | bandwidth at vdd/2 - 0.2, vdd/2, vdd/2 + 0.2 V |
-|---|---|---|---|---|
-| tt | -0.64 to +0.83 V | -63.5 to +83.0 mV | -12.7 to +16.6 mV | 38.6, 38.6, 38.3 MHz |
-| ss_cold | -0.42 to +0.61 V | -42.1 to +61.3 mV | -8.4 to +12.3 mV | 29.0, 29.2, 27.0 MHz |
-| ff_hot | -0.87 to +1.04 V | -86.4 to +104.1 mV | -17.3 to +20.8 mV | 43.2, 43.2, 43.1 MHz |
-| sf_hot | -0.56 to +0.64 V | -56.2 to +63.9 mV | -11.2 to +12.8 mV | 30.6, 30.6, 29.4 MHz |
-| fs_cold | -0.72 to +0.99 V | -72.4 to +99.1 mV | -14.5 to +19.8 mV | 45.2, 45.4, 45.4 MHz |
+| corner | output range around REF | input range at gain 10 | bandwidth at vdd/2 - 0.2, vdd/2, vdd/2 + 0.2 V |
+|---|---|---|---|
+| tt | -0.64 to +0.83 V | -63.5 to +83.0 mV | 38.6, 38.6, 38.3 MHz |
+| ss_cold | -0.42 to +0.61 V | -42.1 to +61.3 mV | 29.0, 29.2, 27.0 MHz |
+| ff_hot | -0.87 to +1.04 V | -86.4 to +104.1 mV | 43.2, 43.2, 43.1 MHz |
+| sf_hot | -0.56 to +0.64 V | -56.2 to +63.9 mV | 30.6, 30.6, 29.4 MHz |
+| fs_cold | -0.72 to +0.99 V | -72.4 to +99.1 mV | 45.2, 45.4, 45.4 MHz |
 
 The common-mode range reached is vdd/2 -/+ 0.2 V at every corner, with at least 27.0 MHz of bandwidth (whole amplifier extracted with capacitance only). Outside the output range a one-sided hold keeps the servo from winding up in the direction that the clip would push it (see doc/design_review.rst, second review).
 
@@ -172,7 +172,7 @@ spice/inamp.spice joins the REF pins of two posnull amplifiers, so the two R1 re
 | pin | function |
 |---|---|
 | VDD, VSS | supply, 3.0 to 3.6 V |
-| INP | signal input, gates only |
+| INP | signal input, gates only. Drive it from at most 1 kohm, as every testbench does. A source of several kohm peaks the gain-10 response past 1 dB at the fast corners. |
 | REF | foot of R1; the output is referred to it and R1's current flows in it, so it needs a low-impedance source |
 | OUT | output, for a 2 pF load |
 | IBIAS | bias current, 20 uA into the pin |
