@@ -3,7 +3,7 @@ posnull datasheet
 
 posnull is a CMOS current-feedback amplifier for IHP SG13G2 with a continuous offset servo. It sits between an image sensor's column readout and its ADC and gives OUT = REF + G (INP - REF), with G set to 10, 50 or 100 by two pins. The feedback network is inside the cell, so it is placed as a complete gain stage with no external resistors.
 
-The input buffer is a class-AB complementary source follower. It gives the amplifier its speed, but the threshold mismatch between its NMOS and PMOS followers leaves tens of millivolts of offset, more at the skewed corners. A slow servo takes that offset out. A common-centroid PMOS pair compares INP with INN, an integrator on a MIM capacitor holds the error, and a steering pair feeds it back as two currents into the buffer's level shifters until INN sits on INP. What is left is the offset of the comparison pair and of the mirrors at the high-impedance node. The servo crosses over near 100 kHz, so it settles within about 10 us of power-up and also rejects slow supply ripple. Above its crossover the buffer works on its own, as in any current-feedback amplifier, so the gain error in band is that of the followers rather than the DC figure.
+The input buffer is a class-AB complementary source follower. It gives the amplifier its speed, but the threshold mismatch between its NMOS and PMOS followers leaves tens of millivolts of offset, more at the skewed corners. A slow servo takes that offset out. A common-centroid PMOS pair compares INP with INN, an integrator on a MIM capacitor holds the error, and a steering pair feeds it back as two currents into the buffer's level shifters until INN sits on INP. What is left is the offset of the comparison pair and of the mirrors at the high-impedance node. The servo crosses over near 100 kHz (``benches/servo.sp``, every block extracted from its own layout), so it settles within about 10 us of power-up and also rejects slow supply ripple. Above its crossover the buffer works on its own, as in any current-feedback amplifier, so the gain error in band is that of the followers rather than the DC figure.
 
 Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim capacitor. There is no logic and no clock.
 
@@ -19,7 +19,7 @@ Pins
    * - VDD, VSS
      - supply, 3.0 to 3.6 V
    * - INP
-     - signal input, MOS gates only. Drive it from at most 1 kohm, as every testbench does. A source of several kohm peaks the gain-10 response past 1 dB at the fast corners.
+     - signal input, MOS gates only. Drive it from at most 1 kohm, as every testbench does. A source of several kohm peaks the gain-10 response past 1 dB at the fast corners (whole amplifier extracted with capacitance only, design review row D1; no testbench here covers it).
    * - REF
      - foot of the internal 1 kohm R1. The output is referred to REF and the current of the feedback network flows in it, so it must be driven from a low impedance (1 ohm in the testbenches).
    * - OUT

@@ -323,9 +323,9 @@ Once posnull was drawn whole, a review extracted it with wire resistance as well
      - The datasheet states the spread beside each path.
      - Datasheet, wiring table.
    * - D1
-     - Documents divided the gain-10 input range by G, quoted the servo deck's high crossover, and omitted INP's source limit, REF's effect on range and the R2/R1 spread.
+     - Documents divided the gain-10 input range by G, quoted the servo deck's high crossover, and omitted INP's source limit, REF's effect on range and R2/R1 spread.
      - serious
-     - Divided ranges withdrawn, crossover near 100 kHz, three conditions added.
-     - Documents only.
+     - Ranges withdrawn, crossover near 100 kHz, conditions added.
+     - Capacitance extraction, no bench.
 
 The same extraction shows the supply wiring as well. From the VDD pin to the devices' source terminals there are 47 to 89 ohm, and from the VSS pin 50 to 73 ohm (``layout/paths.py``'s solver, one terminal at a time). At ss_cold the supply current is 1.08 mA on the resistance extraction against 1.15 mA on the capacitance extraction, and the gain-10 bandwidth 39.1 MHz against 34.3 MHz (``signoff sim``, one operating point and the ``ac_rc`` deck on each). The rows of the specification are judged on the capacitance extraction, and the supply wiring is not yet drawn for resistance. It stays open on the pending list.

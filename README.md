@@ -172,7 +172,7 @@ spice/inamp.spice joins the REF pins of two posnull amplifiers, so the two R1 re
 | pin | function |
 |---|---|
 | VDD, VSS | supply, 3.0 to 3.6 V |
-| INP | signal input, gates only. Drive it from at most 1 kohm, as every testbench does. A source of several kohm peaks the gain-10 response past 1 dB at the fast corners. |
+| INP | signal input, gates only. Drive it from at most 1 kohm, as every testbench does. A source of several kohm peaks the gain-10 response past 1 dB at the fast corners (whole amplifier extracted with capacitance only, design review row D1; no testbench here covers it). |
 | REF | foot of R1; the output is referred to it and R1's current flows in it, so it needs a low-impedance source |
 | OUT | output, for a 2 pF load |
 | IBIAS | bias current, 20 uA into the pin |
